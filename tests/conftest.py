@@ -1,10 +1,14 @@
 """Shared fixtures: the kit must be there (tests fail, never skip, without it) and the cell GDS."""
+import os
+from pathlib import Path
+
 import pytest
 
 from egret import kit
 from egret.cells import ROOT
 
-BUILD = ROOT / "build" / "test"
+# One run folder per worker: EGRET_TEST_BUILD moves this session's scratch elsewhere.
+BUILD = Path(os.environ.get("EGRET_TEST_BUILD", ROOT / "build" / "test")).resolve()
 
 
 @pytest.fixture(scope="session", autouse=True)

@@ -5,11 +5,12 @@ import gdstk
 import pytest
 
 from egret import kit
-from egret.cells import ROOT
 from egret.signoff import block, klayout_drc, magic_drc
 from egret.tech import layers as L
 
-WORK = ROOT / "build" / "test" / "block"
+from conftest import BUILD
+
+WORK = BUILD / "block"
 
 
 @pytest.fixture(scope="module")

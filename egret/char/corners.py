@@ -6,6 +6,8 @@ with the same 20%-80% slew, so rail to rail it takes slew / 0.6.
 """
 from dataclasses import dataclass
 
+from egret import spec
+
 DELAY_PCT = 50.0
 SLEW_LO_PCT = 20.0
 SLEW_HI_PCT = 80.0
@@ -20,10 +22,8 @@ class Corner:
     temp: float     # C
 
 
-CORNERS = (
-    Corner("tt_025C_1v80", "tt", 1.80, 25.0),
-    Corner("ss_100C_1v60", "ss", 1.60, 100.0),
-)
+CORNERS = tuple(Corner(n, c["model"], float(c["vdd"]), float(c["temp"]))
+                for n, c in spec.corners().items())
 BY_NAME = {c.name: c for c in CORNERS}
 
 
@@ -36,7 +36,8 @@ def geom(lo, hi, n):
 # For a 1x cell: hd-like input slews (ns) and output loads (pF), 7 x 7.
 SLEWS = geom(0.01, 1.5, 7)
 LOADS = geom(0.0005, 0.1, 7)
-MAX_TRANSITION = SLEWS[-1]
+MAX_TRANSITION = float(spec.load()["liberty"]["max_transition"])
+assert MAX_TRANSITION == SLEWS[-1], "the slew index must end at max_transition"
 
 # The point the Verilog specify block and the datasheet read the tables at:
 # a 50 ps input slew into about two inv_1 inputs and a short wire.
