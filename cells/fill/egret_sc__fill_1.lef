@@ -22,7 +22,7 @@ MACRO egret_sc__fill_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 0.460 1.075 ;
+        RECT 0.000 0.000 0.460 1.295 ;
     END
   END VNB
   PIN VPB
@@ -30,7 +30,7 @@ MACRO egret_sc__fill_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.075 0.460 2.380 ;
+        RECT 0.000 1.295 0.460 2.380 ;
     END
   END VPB
   PIN VPWR

@@ -22,7 +22,7 @@ MACRO egret_sc__fill_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 0.920 1.075 ;
+        RECT 0.000 0.000 0.920 1.295 ;
     END
   END VNB
   PIN VPB
@@ -30,7 +30,7 @@ MACRO egret_sc__fill_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.075 0.920 2.380 ;
+        RECT 0.000 1.295 0.920 2.380 ;
     END
   END VPB
   PIN VPWR

@@ -30,7 +30,7 @@ MACRO egret_sc__inv_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.380 1.075 ;
+        RECT 0.000 0.000 1.380 1.295 ;
     END
   END VNB
   PIN VPB
@@ -38,7 +38,7 @@ MACRO egret_sc__inv_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.075 1.380 2.380 ;
+        RECT 0.000 1.295 1.380 2.380 ;
     END
   END VPB
   PIN VPWR
@@ -55,15 +55,15 @@ MACRO egret_sc__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.950 0.260 1.235 1.965 ;
+        RECT 0.870 0.445 1.235 2.065 ;
     END
   END Y
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 1.380 0.085 ;
-        RECT 0.520 0.085 0.690 0.590 ;
-        RECT 0.315 0.795 0.485 0.965 ;
-        RECT 0.520 1.295 0.690 2.295 ;
+        RECT 0.520 0.085 0.690 0.695 ;
+        RECT 0.315 1.015 0.485 1.185 ;
+        RECT 0.520 1.475 0.690 2.295 ;
         RECT 0.000 2.295 1.380 2.465 ;
   END
 END egret_sc__inv_1

@@ -51,15 +51,15 @@ library ("egret_sc__inv_1__ss_100C_1v60") {
 
     cell ("egret_sc__inv_1") {
         leakage_power () {
-            value : 1.9032640000;
+            value : 1.5591024000;
             when : "A";
         }
         leakage_power () {
-            value : 0.0045159680;
+            value : 0.0090821280;
             when : "!A";
         }
         area : 3.2844000000;
-        cell_leakage_power : 0.9538899840;
+        cell_leakage_power : 0.7840922640;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -81,13 +81,13 @@ library ("egret_sc__inv_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0020161156;
+            capacitance : 0.0023007250;
             direction : "input";
-            fall_capacitance : 0.0020143812;
+            fall_capacitance : 0.0022994125;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0020178500;
+            rise_capacitance : 0.0023020375;
         }
         pin ("Y") {
             direction : "output";
@@ -96,75 +96,75 @@ library ("egret_sc__inv_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("-0.0010644157, -0.0019238568, -0.0040635578, -0.0093426946, -0.0221645324, -0.0532616346, -0.1282678955", \
-                    "-0.0012067101, -0.0020405592, -0.0041407033, -0.0093830801, -0.0221827036, -0.0532689802, -0.1282705947", \
-                    "-0.0013788772, -0.0022074463, -0.0042747553, -0.0094660601, -0.0222246947, -0.0532881649, -0.1282792018", \
-                    "-0.0015133166, -0.0023650985, -0.0044427499, -0.0096002674, -0.0223039501, -0.0533266123, -0.1282960540", \
-                    "-0.0015379185, -0.0024263708, -0.0045598030, -0.0097535990, -0.0224300304, -0.0533996990, -0.1283313631", \
-                    "-0.0013303002, -0.0022707317, -0.0044879591, -0.0097892223, -0.0225392121, -0.0534991735, -0.1283897672", \
-                    "-0.0005213399, -0.0015574008, -0.0039298522, -0.0094344370, -0.0223978669, -0.0535069771, -0.1284318204");
+                    values("-0.0009566073, -0.0018217925, -0.0039658468, -0.0092470062, -0.0220694382, -0.0531664188, -0.1281719641", \
+                    "-0.0010811021, -0.0019246858, -0.0040345481, -0.0092833442, -0.0220859171, -0.0531731360, -0.1281744128", \
+                    "-0.0012361977, -0.0020724821, -0.0041524644, -0.0093565934, -0.0221231054, -0.0531901340, -0.1281820461", \
+                    "-0.0013446103, -0.0022021987, -0.0042926243, -0.0094679452, -0.0221891053, -0.0532218090, -0.1281959135", \
+                    "-0.0012830341, -0.0021890049, -0.0043469664, -0.0095691978, -0.0222765850, -0.0532724584, -0.1282197757", \
+                    "-0.0007842102, -0.0017672774, -0.0040553717, -0.0094422574, -0.0222699231, -0.0532958140, -0.1282353153", \
+                    "0.0008190042, -0.0002837667, -0.0027977858, -0.0085277595, -0.0217354636, -0.0530441021, -0.1281162469");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0052884453, 0.0062360928, 0.0084620757, 0.0137988729, 0.0266500661, 0.0577596496, 0.1327711299", \
-                    "0.0052002532, 0.0061612447, 0.0084111316, 0.0137711928, 0.0266355060, 0.0577524495, 0.1327663298", \
-                    "0.0051088450, 0.0060660925, 0.0083261554, 0.0137147126, 0.0266049458, 0.0577362893, 0.1327583296", \
-                    "0.0050723965, 0.0060072760, 0.0082451468, 0.0136348720, 0.0265518252, 0.0577036488, 0.1327407291", \
-                    "0.0051511473, 0.0060551468, 0.0082493056, 0.0135927908, 0.0264871840, 0.0576529276, 0.1327039279", \
-                    "0.0054952085, 0.0063594000, 0.0084825509, 0.0137276681, 0.0265295813, 0.0576281248, 0.1326479251", \
-                    "0.0064824021, 0.0072874576, 0.0093033605, 0.0143777417, 0.0269601349, 0.0578506784, 0.1327167187");
+                    values("0.0057902026, 0.0067689057, 0.0090368073, 0.0144089457, 0.0272809320, 0.0584004189, 0.1334158591", \
+                    "0.0056397224, 0.0066243935, 0.0089220551, 0.0143390255, 0.0272446118, 0.0583834587, 0.1334062589", \
+                    "0.0055199460, 0.0064825530, 0.0087692867, 0.0142175850, 0.0271726114, 0.0583466583, 0.1333902584", \
+                    "0.0055045529, 0.0064332240, 0.0086685336, 0.0140803040, 0.0270593303, 0.0582764172, 0.1333550574", \
+                    "0.0056775745, 0.0065706295, 0.0087434752, 0.0140603016, 0.0269601279, 0.0581780148, 0.1332862550", \
+                    "0.0062793129, 0.0071248000, 0.0092119816, 0.0143945360, 0.0271142023, 0.0581722492, 0.1332142494", \
+                    "0.0079429161, 0.0087061151, 0.0106512328, 0.0156143631, 0.0280282695, 0.0587055164, 0.1334206365");
                 }
             }
-            max_capacitance : 0.1000000000;
+            max_capacitance : 0.0833000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0324134000, 0.0403656000, 0.0588704000, 0.1029510000, 0.2088540000, 0.4650810000, 1.0828100000", \
-                    "0.0375334000, 0.0456731000, 0.0644723000, 0.1088330000, 0.2149090000, 0.4712190000, 1.0889900000", \
-                    "0.0505328000, 0.0586851000, 0.0776913000, 0.1224290000, 0.2288140000, 0.4852980000, 1.1031500000", \
-                    "0.0782220000, 0.0890200000, 0.1093390000, 0.1541890000, 0.2609080000, 0.5176840000, 1.1356900000", \
-                    "0.1236610000, 0.1411570000, 0.1738050000, 0.2294020000, 0.3361930000, 0.5931160000, 1.2113300000", \
-                    "0.1983310000, 0.2264780000, 0.2792140000, 0.3690340000, 0.5105360000, 0.7682890000, 1.3861500000", \
-                    "0.3253270000, 0.3695000000, 0.4532090000, 0.5973800000, 0.8255250000, 1.1712600000, 1.7907000000");
+                    values("0.0218658000, 0.0263581000, 0.0367910000, 0.0615832000, 0.1210750000, 0.2649620000, 0.6118300000", \
+                    "0.0269619000, 0.0315274000, 0.0420939000, 0.0670157000, 0.1265900000, 0.2705180000, 0.6174040000", \
+                    "0.0385123000, 0.0438448000, 0.0544978000, 0.0795621000, 0.1392590000, 0.2832640000, 0.6301850000", \
+                    "0.0560093000, 0.0645127000, 0.0806293000, 0.1087810000, 0.1685210000, 0.3126030000, 0.6595690000", \
+                    "0.0808946000, 0.0944138000, 0.1202610000, 0.1650700000, 0.2371980000, 0.3810480000, 0.7279380000", \
+                    "0.1144560000, 0.1358030000, 0.1766960000, 0.2480530000, 0.3627340000, 0.5401510000, 0.8861970000", \
+                    "0.1564530000, 0.1895260000, 0.2534190000, 0.3658360000, 0.5477500000, 0.8285610000, 1.2530900000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0288997000, 0.0365239000, 0.0543429000, 0.0969166000, 0.1992950000, 0.4470410000, 1.0443500000", \
-                    "0.0337184000, 0.0414039000, 0.0593662000, 0.1020870000, 0.2045610000, 0.4523560000, 1.0496900000", \
-                    "0.0456988000, 0.0532730000, 0.0712291000, 0.1140750000, 0.2166940000, 0.4645780000, 1.0619500000", \
-                    "0.0645665000, 0.0767308000, 0.0991025000, 0.1420480000, 0.2447370000, 0.4927110000, 1.0901600000", \
-                    "0.0862601000, 0.1064980000, 0.1435410000, 0.2051270000, 0.3105180000, 0.5583490000, 1.1557700000", \
-                    "0.1017380000, 0.1345160000, 0.1955310000, 0.2976270000, 0.4542460000, 0.7107920000, 1.3076000000", \
-                    "0.0897389000, 0.1397000000, 0.2355720000, 0.4014960000, 0.6603590000, 1.0426700000, 1.6589000000");
+                    values("0.0354482000, 0.0442316000, 0.0645337000, 0.1125210000, 0.2273650000, 0.5049120000, 1.1738900000", \
+                    "0.0397513000, 0.0485524000, 0.0690551000, 0.1173750000, 0.2324890000, 0.5101880000, 1.1792400000", \
+                    "0.0514987000, 0.0600549000, 0.0804025000, 0.1288990000, 0.2443660000, 0.5223360000, 1.1915300000", \
+                    "0.0745297000, 0.0863067000, 0.1085070000, 0.1565800000, 0.2721050000, 0.5503860000, 1.2198200000", \
+                    "0.1052740000, 0.1243350000, 0.1603980000, 0.2224710000, 0.3380810000, 0.6160860000, 1.2857100000", \
+                    "0.1434330000, 0.1729060000, 0.2302280000, 0.3303320000, 0.4894090000, 0.7699270000, 1.4385000000", \
+                    "0.1903580000, 0.2328650000, 0.3180630000, 0.4738010000, 0.7291540000, 1.1191600000, 1.7940800000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0238367000, 0.0337160000, 0.0575443000, 0.1154140000, 0.2553050000, 0.5942380000, 1.4115900000", \
-                    "0.0238692000, 0.0337389000, 0.0575498000, 0.1154190000, 0.2553080000, 0.5942390000, 1.4115900000", \
-                    "0.0248459000, 0.0338664000, 0.0575833000, 0.1154460000, 0.2553190000, 0.5942460000, 1.4115900000", \
-                    "0.0369664000, 0.0436743000, 0.0619861000, 0.1156550000, 0.2554000000, 0.5942680000, 1.4116100000", \
-                    "0.0627866000, 0.0731873000, 0.0927913000, 0.1329210000, 0.2566680000, 0.5944700000, 1.4116800000", \
-                    "0.1081850000, 0.1246410000, 0.1551000000, 0.2075340000, 0.3034550000, 0.5987490000, 1.4118200000", \
-                    "0.1888030000, 0.2151100000, 0.2636220000, 0.3457520000, 0.4769330000, 0.7085370000, 1.4215000000");
+                    values("0.0154076000, 0.0211002000, 0.0348091000, 0.0680733000, 0.1484640000, 0.3432190000, 0.8128700000", \
+                    "0.0153794000, 0.0210980000, 0.0348274000, 0.0680831000, 0.1484690000, 0.3432210000, 0.8128710000", \
+                    "0.0199489000, 0.0242058000, 0.0358588000, 0.0681018000, 0.1484940000, 0.3432240000, 0.8128760000", \
+                    "0.0327987000, 0.0380835000, 0.0486678000, 0.0741008000, 0.1485800000, 0.3432870000, 0.8128860000", \
+                    "0.0558369000, 0.0638769000, 0.0792709000, 0.1075550000, 0.1664390000, 0.3440010000, 0.8130390000", \
+                    "0.0977861000, 0.1101080000, 0.1335520000, 0.1751990000, 0.2462640000, 0.3872720000, 0.8141070000", \
+                    "0.1754920000, 0.1947400000, 0.2313340000, 0.2951410000, 0.4001320000, 0.5722180000, 0.9136870000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0266990000, 0.0374806000, 0.0634805000, 0.1265910000, 0.2791100000, 0.6486110000, 1.5396600000", \
-                    "0.0267067000, 0.0374926000, 0.0634853000, 0.1265930000, 0.2791130000, 0.6486120000, 1.5396600000", \
-                    "0.0303392000, 0.0393105000, 0.0635132000, 0.1265970000, 0.2791220000, 0.6486130000, 1.5396600000", \
-                    "0.0482958000, 0.0562429000, 0.0740022000, 0.1285260000, 0.2791820000, 0.6486240000, 1.5396700000", \
-                    "0.0809923000, 0.0930608000, 0.1159390000, 0.1589640000, 0.2859220000, 0.6487920000, 1.5397100000", \
-                    "0.1370300000, 0.1573930000, 0.1941470000, 0.2553040000, 0.3609200000, 0.6656860000, 1.5398300000", \
-                    "0.2283420000, 0.2627130000, 0.3257430000, 0.4274640000, 0.5817490000, 0.8382480000, 1.5755000000");
+                    values("0.0329228000, 0.0449379000, 0.0739614000, 0.1444930000, 0.3150180000, 0.7281780000, 1.7245400000", \
+                    "0.0329270000, 0.0449482000, 0.0739608000, 0.1444970000, 0.3150190000, 0.7281790000, 1.7245400000", \
+                    "0.0348109000, 0.0455591000, 0.0740044000, 0.1445150000, 0.3150260000, 0.7281820000, 1.7245400000", \
+                    "0.0518252000, 0.0594798000, 0.0813711000, 0.1451590000, 0.3150710000, 0.7282010000, 1.7245400000", \
+                    "0.0834439000, 0.0963328000, 0.1208550000, 0.1702130000, 0.3187020000, 0.7282210000, 1.7245600000", \
+                    "0.1342690000, 0.1554400000, 0.1949350000, 0.2618940000, 0.3820560000, 0.7376730000, 1.7248700000", \
+                    "0.2151130000, 0.2476000000, 0.3114640000, 0.4216090000, 0.5921990000, 0.8852460000, 1.7449500000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -51,15 +51,15 @@ library ("egret_sc__inv_1__tt_025C_1v80") {
 
     cell ("egret_sc__inv_1") {
         leakage_power () {
-            value : 0.3039804000;
+            value : 0.2274642000;
             when : "A";
         }
         leakage_power () {
-            value : 0.0033139440;
+            value : 0.0034039260;
             when : "!A";
         }
         area : 3.2844000000;
-        cell_leakage_power : 0.1536471720;
+        cell_leakage_power : 0.1154340630;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -81,13 +81,13 @@ library ("egret_sc__inv_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0020740306;
+            capacitance : 0.0023394694;
             direction : "input";
-            fall_capacitance : 0.0020722222;
+            fall_capacitance : 0.0023380944;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0020758389;
+            rise_capacitance : 0.0023408444;
         }
         pin ("Y") {
             direction : "output";
@@ -96,25 +96,25 @@ library ("egret_sc__inv_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("-0.0015367175, -0.0026159128, -0.0053109112, -0.0119811858, -0.0282023612, -0.0675559134, -0.1624826888", \
-                    "-0.0017130719, -0.0027722369, -0.0054230578, -0.0120432745, -0.0282310778, -0.0675678540, -0.1624871648", \
-                    "-0.0018783253, -0.0029521225, -0.0055881978, -0.0121560381, -0.0282909808, -0.0675958502, -0.1624997458", \
-                    "-0.0019170998, -0.0030384890, -0.0057242191, -0.0123003412, -0.0283864895, -0.0676454265, -0.1625218361", \
-                    "-0.0015283917, -0.0027607760, -0.0056036480, -0.0123218188, -0.0284647950, -0.0677033866, -0.1625524722", \
-                    "0.0000520428, -0.0013847244, -0.0045832857, -0.0117287186, -0.0282127137, -0.0676230469, -0.1625244783", \
-                    "0.0045221053, 0.0028302529, -0.0009075071, -0.0090106303, -0.0265701777, -0.0667558753, -0.1620948312");
+                    values("-0.0013855622, -0.0024696724, -0.0051693798, -0.0118423913, -0.0280648592, -0.0674189191, -0.1623458499", \
+                    "-0.0015528825, -0.0026154126, -0.0052730287, -0.0118999747, -0.0280914753, -0.0674299958, -0.1623500309", \
+                    "-0.0017223135, -0.0027869693, -0.0054331735, -0.0120057451, -0.0281470797, -0.0674558660, -0.1623616936", \
+                    "-0.0017791620, -0.0028926663, -0.0055715836, -0.0121443406, -0.0282345678, -0.0675007247, -0.1623815089", \
+                    "-0.0014364199, -0.0026504055, -0.0054740915, -0.0121746773, -0.0283085041, -0.0675513204, -0.1624072070", \
+                    "-0.0000036914, -0.0013852804, -0.0045158466, -0.0116155996, -0.0280729232, -0.0674667433, -0.1623716529", \
+                    "0.0040716565, 0.0024697943, -0.0011176460, -0.0090320456, -0.0264844210, -0.0666298059, -0.1619417928");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0065094820, 0.0077493757, 0.0106273588, 0.0174371348, 0.0337359498, 0.0731260577, 0.1680695486", \
-                    "0.0063705940, 0.0075963576, 0.0104880028, 0.0173429947, 0.0336842897, 0.0731010376, 0.1680569485", \
-                    "0.0063309218, 0.0075118654, 0.0103554866, 0.0172094345, 0.0335930295, 0.0730508175, 0.1680335483", \
-                    "0.0065040814, 0.0076373071, 0.0103933942, 0.0171426542, 0.0334929492, 0.0729717971, 0.1679867480", \
-                    "0.0071407765, 0.0082096522, 0.0108570553, 0.0174382133, 0.0335723283, 0.0729455162, 0.1679345471", \
-                    "0.0089216585, 0.0098831101, 0.0123511253, 0.0186584312, 0.0344338062, 0.0733593342, 0.1680497450", \
-                    "0.0135057498, 0.0142867695, 0.0164285886, 0.0222546465, 0.0373710416, 0.0754736095, 0.1692233403");
+                    values("0.0070461700, 0.0083106156, 0.0112282888, 0.0180777546, 0.0344023095, 0.0738053771, 0.1687553472", \
+                    "0.0068555319, 0.0080987015, 0.0110268687, 0.0179353746, 0.0343231094, 0.0737673970, 0.1687355471", \
+                    "0.0067739737, 0.0079678414, 0.0108351505, 0.0177355744, 0.0341821693, 0.0736898169, 0.1686995469", \
+                    "0.0069012154, 0.0080475090, 0.0108216501, 0.0176070540, 0.0340126089, 0.0735611165, 0.1686275465", \
+                    "0.0074454624, 0.0085351101, 0.0112129692, 0.0178309731, 0.0340181880, 0.0734581556, 0.1685231456", \
+                    "0.0090139443, 0.0100112340, 0.0125331771, 0.0189095310, 0.0347574459, 0.0737693735, 0.1685501435", \
+                    "0.0131242575, 0.0139508352, 0.0161780283, 0.0221291862, 0.0373966011, 0.0756467686, 0.1695563387");
                 }
             }
             max_capacitance : 0.1000000000;
@@ -124,47 +124,47 @@ library ("egret_sc__inv_1__tt_025C_1v80") {
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0178673000, 0.0220678000, 0.0317935000, 0.0548575000, 0.1101700000, 0.2439340000, 0.5663950000", \
-                    "0.0220910000, 0.0263301000, 0.0361678000, 0.0593724000, 0.1147830000, 0.2485980000, 0.5710820000", \
-                    "0.0299021000, 0.0356769000, 0.0466246000, 0.0698950000, 0.1254190000, 0.2593140000, 0.5818390000", \
-                    "0.0389850000, 0.0478413000, 0.0647199000, 0.0942900000, 0.1501400000, 0.2840440000, 0.6065930000", \
-                    "0.0481337000, 0.0613428000, 0.0868244000, 0.1321600000, 0.2067920000, 0.3419790000, 0.6643030000", \
-                    "0.0528506000, 0.0722056000, 0.1098550000, 0.1776460000, 0.2913830000, 0.4733680000, 0.7984830000", \
-                    "0.0407732000, 0.0688307000, 0.1237130000, 0.2233650000, 0.3926530000, 0.6692710000, 1.1034200000");
+                    values("0.0153520000, 0.0183930000, 0.0254118000, 0.0420231000, 0.0818168000, 0.1780220000, 0.4099240000", \
+                    "0.0200537000, 0.0230953000, 0.0301684000, 0.0468615000, 0.0867147000, 0.1829500000, 0.4148660000", \
+                    "0.0273768000, 0.0320951000, 0.0410974000, 0.0581049000, 0.0980001000, 0.1942720000, 0.4262070000", \
+                    "0.0359374000, 0.0433374000, 0.0574615000, 0.0820972000, 0.1241970000, 0.2203890000, 0.4523020000", \
+                    "0.0441038000, 0.0554641000, 0.0773375000, 0.1159470000, 0.1787660000, 0.2816200000, 0.5131570000", \
+                    "0.0459226000, 0.0631484000, 0.0964833000, 0.1558050000, 0.2535950000, 0.4074380000, 0.6546840000", \
+                    "0.0258288000, 0.0514906000, 0.1016520000, 0.1916150000, 0.3414080000, 0.5799790000, 0.9470470000");
                 }
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0221742000, 0.0282126000, 0.0422000000, 0.0752587000, 0.1543310000, 0.3453880000, 0.8058720000", \
-                    "0.0269037000, 0.0328285000, 0.0468173000, 0.0800341000, 0.1592830000, 0.3504490000, 0.8109860000", \
-                    "0.0377774000, 0.0446198000, 0.0583415000, 0.0914283000, 0.1707950000, 0.3621170000, 0.8227500000", \
-                    "0.0532551000, 0.0638655000, 0.0837343000, 0.1188220000, 0.1977920000, 0.3891280000, 0.8498480000", \
-                    "0.0749342000, 0.0908651000, 0.1215170000, 0.1748890000, 0.2621940000, 0.4526550000, 0.9131310000", \
-                    "0.1077120000, 0.1299880000, 0.1743820000, 0.2556050000, 0.3895240000, 0.6019720000, 1.0604500000", \
-                    "0.1616370000, 0.1922060000, 0.2536130000, 0.3692900000, 0.5715520000, 0.8968580000, 1.4049500000");
+                    values("0.0265315000, 0.0333249000, 0.0489826000, 0.0857188000, 0.1732280000, 0.3844040000, 0.8932390000", \
+                    "0.0309917000, 0.0376398000, 0.0533031000, 0.0902833000, 0.1780840000, 0.3894530000, 0.8983830000", \
+                    "0.0427381000, 0.0493204000, 0.0645870000, 0.1014400000, 0.1894600000, 0.4011090000, 0.9102180000", \
+                    "0.0609329000, 0.0714283000, 0.0914638000, 0.1287690000, 0.2163970000, 0.4281670000, 0.9374980000", \
+                    "0.0868585000, 0.1029110000, 0.1340220000, 0.1886480000, 0.2811330000, 0.4920820000, 1.0012400000", \
+                    "0.1263260000, 0.1489980000, 0.1947060000, 0.2785830000, 0.4170540000, 0.6425810000, 1.1499400000", \
+                    "0.1936800000, 0.2244580000, 0.2873670000, 0.4077450000, 0.6184740000, 0.9563640000, 1.4975800000");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0120639000, 0.0171590000, 0.0294802000, 0.0593920000, 0.1317020000, 0.3068990000, 0.7293920000", \
-                    "0.0126964000, 0.0172882000, 0.0295061000, 0.0594020000, 0.1317090000, 0.3069020000, 0.7293930000", \
-                    "0.0190602000, 0.0227736000, 0.0323779000, 0.0596313000, 0.1317380000, 0.3069050000, 0.7293980000", \
-                    "0.0307005000, 0.0364931000, 0.0477501000, 0.0698292000, 0.1330980000, 0.3069890000, 0.7294280000", \
-                    "0.0510373000, 0.0596994000, 0.0763194000, 0.1061960000, 0.1591970000, 0.3107280000, 0.7295750000", \
-                    "0.0888755000, 0.1013370000, 0.1254060000, 0.1693850000, 0.2435950000, 0.3724740000, 0.7385790000", \
-                    "0.1628130000, 0.1804660000, 0.2153460000, 0.2784070000, 0.3874700000, 0.5681170000, 0.8785260000");
+                    values("0.0098530500, 0.0136349000, 0.0227240000, 0.0447761000, 0.0980463000, 0.2270890000, 0.5382720000", \
+                    "0.0109660000, 0.0141971000, 0.0227468000, 0.0447944000, 0.0980525000, 0.2270930000, 0.5382730000", \
+                    "0.0174153000, 0.0205964000, 0.0271700000, 0.0458950000, 0.0980906000, 0.2271090000, 0.5382790000", \
+                    "0.0284108000, 0.0331063000, 0.0422480000, 0.0590622000, 0.1020260000, 0.2272030000, 0.5383160000", \
+                    "0.0483630000, 0.0553421000, 0.0688214000, 0.0930721000, 0.1352250000, 0.2380200000, 0.5384940000", \
+                    "0.0856142000, 0.0958420000, 0.1158240000, 0.1518890000, 0.2130630000, 0.3152460000, 0.5624820000", \
+                    "0.1574350000, 0.1726870000, 0.2027880000, 0.2560620000, 0.3462860000, 0.4948440000, 0.7379740000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
                     index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0200842000, 0.0285032000, 0.0487986000, 0.0980492000, 0.2170580000, 0.5053690000, 1.2006300000", \
-                    "0.0202556000, 0.0285191000, 0.0488018000, 0.0980515000, 0.2170610000, 0.5053700000, 1.2006300000", \
-                    "0.0268672000, 0.0329017000, 0.0501708000, 0.0980781000, 0.2170650000, 0.5053750000, 1.2006300000", \
-                    "0.0421112000, 0.0498794000, 0.0645746000, 0.1037210000, 0.2171580000, 0.5053860000, 1.2006400000", \
-                    "0.0657414000, 0.0778801000, 0.1005590000, 0.1400200000, 0.2326360000, 0.5055920000, 1.2007000000", \
-                    "0.1048790000, 0.1223430000, 0.1572980000, 0.2183810000, 0.3172900000, 0.5417440000, 1.2007000000", \
-                    "0.1791310000, 0.2019860000, 0.2498620000, 0.3413670000, 0.4946320000, 0.7349330000, 1.2792600000");
+                    values("0.0242502000, 0.0335212000, 0.0559009000, 0.1102830000, 0.2417500000, 0.5602740000, 1.3284100000", \
+                    "0.0242164000, 0.0335264000, 0.0559108000, 0.1102850000, 0.2417510000, 0.5602740000, 1.3284100000", \
+                    "0.0289834000, 0.0362990000, 0.0564296000, 0.1102940000, 0.2417620000, 0.5602780000, 1.3284100000", \
+                    "0.0449571000, 0.0529872000, 0.0686583000, 0.1139600000, 0.2418200000, 0.5602880000, 1.3284200000", \
+                    "0.0699509000, 0.0821962000, 0.1052750000, 0.1466740000, 0.2531410000, 0.5604570000, 1.3284500000", \
+                    "0.1090810000, 0.1275750000, 0.1638570000, 0.2271380000, 0.3309210000, 0.5877100000, 1.3284600000", \
+                    "0.1799550000, 0.2041400000, 0.2552510000, 0.3521720000, 0.5125120000, 0.7660160000, 1.3878900000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -29,8 +29,8 @@ MACRO egret_sc__tap_1
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 0.920 0.085 ;
-        RECT 0.375 0.085 0.545 0.610 ;
-        RECT 0.375 1.660 0.545 2.295 ;
+        RECT 0.375 0.085 0.545 0.715 ;
+        RECT 0.375 1.770 0.545 2.295 ;
         RECT 0.000 2.295 0.920 2.465 ;
   END
 END egret_sc__tap_1

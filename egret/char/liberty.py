@@ -1,4 +1,7 @@
 """Liberty writer: a header OpenSTA and Yosys read, then cell groups in hd's style."""
+import math
+
+from egret import spec
 from egret.cells import POWER
 from egret.char import corners as cc
 from egret.tech import row
@@ -109,6 +112,31 @@ def input_pin(p, caps):
             f"            rise_capacitance : {num(r)};", "        }"]
 
 
+def crossing(loads, values, limit):
+    """Largest load at which the piecewise-linear row `values` over `loads` is <= limit."""
+    for j in range(1, len(loads)):
+        if values[j] > limit:
+            if values[j - 1] > limit:
+                return loads[j - 1] if j > 1 else 0.0
+            f = (limit - values[j - 1]) / (values[j] - values[j - 1])
+            return loads[j - 1] + f * (loads[j] - loads[j - 1])
+    return loads[-1]
+
+
+def max_capacitance(ads):
+    """spec.yaml's rule: the largest load, rounded down to the step, at which every
+    transition table of the pin stays <= max_transition at every slew up to it.  Rows
+    are enough: bilinear lookup between two slew rows never exceeds both."""
+    limit, step = cc.MAX_TRANSITION, float(spec.load()["liberty"]["max_capacitance_step"])
+    cap = cc.LOADS[-1]
+    for ad in ads:
+        for kind in ("rise_transition", "fall_transition"):
+            for s, vals in zip(cc.SLEWS, ad.tables[kind]):
+                if s <= limit:
+                    cap = min(cap, crossing(cc.LOADS, vals, limit))
+    return math.floor(cap / step + 1e-9) * step
+
+
 def output_pin(o, d):
     tpl = TPL.format(n=len(cc.SLEWS), m=len(cc.LOADS))
     ads = [a for a in d.arcs if a.arc.out == o]
@@ -120,7 +148,7 @@ def output_pin(o, d):
         lines += [f'                related_pin : "{ad.arc.pin}";']
         lines += table("rise_power", PTPL, ad.tables["rise_power"])
         lines += ["            }"]
-    lines += [f"            max_capacitance : {num(cc.LOADS[-1])};",
+    lines += [f"            max_capacitance : {num(max_capacitance(ads))};",
               '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";']
     for ad in ads:
         lines += ["            timing () {"]

@@ -3,8 +3,8 @@ from egret.layout import frame
 from egret.tech import row
 
 
-def generate(cell):
+def generate(cell, split=row.SPLIT):
     w = cell.sites * row.SITE_W
     dsn = frame.new(cell.name, w)
-    frame.wells(dsn, w)
+    frame.wells(dsn, w, split)
     return dsn

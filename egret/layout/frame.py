@@ -34,17 +34,17 @@ def new(name, width):
     return dsn
 
 
-def wells(dsn, width):
+def wells(dsn, width, split=row.SPLIT):
     """Logic cells: nsdm below and psdm above the one well edge, n-well above it."""
-    b, e, h = row.IMP_BAND, row.WELL_EDGE, row.HEIGHT
+    b, e, h = row.IMP_BAND, split.well_edge, row.HEIGHT
     rect(dsn, "nsdm", 0, -b, width, e)
     rect(dsn, "psdm", 0, e, width, h + b)
     rect(dsn, "nwell", 0, e, width, h + b)
-    bodies(dsn, width)
+    bodies(dsn, width, split)
 
 
-def bodies(dsn, width):
+def bodies(dsn, width, split=row.SPLIT):
     """Names the n-well VPB and the substrate VNB, as hd's body pins."""
-    e, h = row.WELL_EDGE, row.HEIGHT
+    e, h = split.well_edge, row.HEIGHT
     pin(dsn, "nwell", "VPB", 0, e, width, h, drawn=False)
     pin(dsn, "pwell", "VNB", 0, 0, width, e, drawn=False)

@@ -11,10 +11,10 @@ from egret.tech import row, rules as r
 from egret.tech.laygo2_tech import contacts
 
 
-def generate(cell):
+def generate(cell, split=row.SPLIT):
     w = cell.sites * row.SITE_W
     dsn = frame.new(cell.name, w)
-    b, e, h = row.IMP_BAND, row.WELL_EDGE, row.HEIGHT
+    b, e, h = row.IMP_BAND, split.well_edge, row.HEIGHT
     frame.rect(dsn, "nsdm", 0, -b, w, b)
     frame.rect(dsn, "psdm", 0, h - b, w, h + b)
     frame.rect(dsn, "nwell", 0, e, w, h + b)

@@ -1,0 +1,78 @@
+library ("egret_sc__fill_2__ff_n40C_1v95") {
+    technology("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    default_operating_conditions : "ff_n40C_1v95";
+    operating_conditions ("ff_n40C_1v95") {
+        voltage : 1.9500000000;
+        process : 1.0000000000;
+        temperature : -40.0000000000;
+        tree_type : "balanced_tree";
+    }
+    nom_process : 1.0000000000;
+    nom_temperature : -40.0000000000;
+    nom_voltage : 1.9500000000;
+    input_threshold_pct_fall : 50.0000000000;
+    input_threshold_pct_rise : 50.0000000000;
+    output_threshold_pct_fall : 50.0000000000;
+    output_threshold_pct_rise : 50.0000000000;
+    slew_lower_threshold_pct_fall : 20.0000000000;
+    slew_lower_threshold_pct_rise : 20.0000000000;
+    slew_upper_threshold_pct_fall : 80.0000000000;
+    slew_upper_threshold_pct_rise : 80.0000000000;
+    slew_derate_from_library : 1.0000000000;
+    lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("power_outputs_1") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VNB", 0.0000000000);
+    voltage_map("VPB", 1.9500000000);
+    voltage_map("VPWR", 1.9500000000);
+
+    cell ("egret_sc__fill_2") {
+        area : 2.1896000000;
+        dont_use : true;
+        is_filler_cell : true;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+    }
+
+}

@@ -8,11 +8,11 @@ Ours from `egret_sc__inv_1__tt_025C_1v80.lib` (RC-extracted layout, ngspice; del
 | Figure | egret_sc__inv_1 | sky130_fd_sc_hd__inv_1 |
 |---|---:|---:|
 | Area (um^2) | 3.28 | 3.75 |
-| A capacitance (fF) | 2.07 | 2.30 |
-| A rise / fall capacitance (fF) | 2.08 / 2.07 | 2.39 / 2.21 |
-| Delay A to Y, Y rise / fall (ps) | 73.74 / 57.20 | 63.44 / 44.83 |
-| Y transition rise / fall (ps) | 74.11 / 45.88 | 51.76 / 30.61 |
-| Internal energy rise / fall (fJ) | 13.80 / -8.87 | 14.92 / -9.35 |
-| Leakage, average (pW) | 153.65 | 5.33 |
+| A capacitance (fF) | 2.34 | 2.30 |
+| A rise / fall capacitance (fF) | 2.34 / 2.34 | 2.39 / 2.21 |
+| Delay A to Y, Y rise / fall (ps) | 81.90 / 48.48 | 63.44 / 44.83 |
+| Y transition rise / fall (ps) | 83.40 / 36.27 | 51.76 / 30.61 |
+| Internal energy rise / fall (fJ) | 14.31 / -8.71 | 14.92 / -9.35 |
+| Leakage, average (pW) | 115.43 | 5.33 |
 
 Written by egret/views/datasheet.py from the Liberty files; do not edit.
