@@ -3,7 +3,8 @@
 #   EGRET_TLEF hd tech LEF, EGRET_LEF our library LEF (with SITE egret_site),
 #   EGRET_LIB Liberty, EGRET_NET netlist, EGRET_OUT output folder,
 #   EGRET_TAP tap master, EGRET_TAP_DIST tapcell -distance (um, derived in block.py),
-#   EGRET_FILLS filler masters ("" = none).
+#   EGRET_FILLS filler masters ("" = none), EGRET_SDC constraints, EGRET_KIT the kit
+#   ($PDK_ROOT/sky130A: rc.tcl's rules are relative to it).
 set out $::env(EGRET_OUT)
 set_thread_count 2
 read_lef $::env(EGRET_TLEF)
@@ -11,6 +12,7 @@ read_lef $::env(EGRET_LEF)
 read_liberty $::env(EGRET_LIB)
 read_verilog $::env(EGRET_NET)
 link_design egret_block
+read_sdc $::env(EGRET_SDC)
 
 initialize_floorplan -site egret_site -utilization 45 -aspect_ratio 1 -core_space 2.38
 # Tracks as hd: li1 on the pin grid (x 0.23+0.46k, y 0.17+0.34k), met1.. as the kit.
@@ -62,3 +64,8 @@ puts "egret: route violations $n"
 
 write_def $out/egret_block.def
 write_verilog -include_pwr_gnd $out/egret_block.pwr.v
+# The routed netlist for OpenSTA (sta.tcl), its nets named as in the SPEF.
+write_verilog $out/egret_block.route.v
+
+source [file join [file dirname [info script]] rc.tcl]
+extract_corners $::env(EGRET_KIT) $out $rcx

@@ -1,6 +1,6 @@
 """Verilog model: committed equals regenerated from the committed Liberty, iverilog
 compiles it, the function holds and the specify delays show (-gspecify); a model
-whose delay differs from the Liberty is caught."""
+whose delay is more than 0.5 ps from the Liberty's is caught, one within it is not."""
 import subprocess
 
 import pytest
@@ -35,6 +35,27 @@ def test_changed_delay_is_caught():
     bad = text.replace(f"({r:.3f}, {f:.3f})", f"({r:.3f}, {f + 0.010:.3f})")
     assert bad != text
     assert verilog.mismatches(INV, bad, CELLS_DIR) != []
+
+
+def with_delays(text, rise, fall):
+    """`text` with its one specify line written (rise, fall) ns, to 15 decimals."""
+    out, n = verilog.SPEC.subn(lambda m: f"({m[1]} => {m[2]}) = ({rise:.15f}, {fall:.15f});", text)
+    assert n == 1
+    return out
+
+
+@pytest.mark.parametrize("edge", ("rise", "fall"))
+@pytest.mark.parametrize("ps,ok", [(0.6, False), (-0.6, False), (0.4, True), (-0.4, True),
+                                   (0.5, True), (-0.5, True)], ids=str)
+def test_specify_limit(edge, ps, ok):
+    """Planted on the model: one delay set to the Liberty's (not the rounded one) +- ps."""
+    (r, f), = verilog.delays(INV, CELLS_DIR).values()
+    d = ps * 1e-3
+    rise, fall = r + d * (edge == "rise"), f + d * (edge == "fall")
+    text = with_delays(INV.path(".v").read_text(), rise, fall)
+    bad = verilog.mismatches(INV, text, CELLS_DIR)
+    assert (bad == []) == ok, bad
+    assert verilog.TOL == 0.5e-3
 
 
 def bench(rise, fall):

@@ -1,23 +1,39 @@
-"""The routed test block: synthesis, timing, place and route, merged-GDS DRC and LVS."""
+"""The routed test block: synthesis, place and route, per-corner SPEF and STA against
+spec.yaml's slack, merged-GDS DRC and LVS."""
 import re
 
 import gdstk
 import pytest
 
-from egret import kit
+from egret import kit, spec
 from egret.signoff import block, klayout_drc, magic_drc
 from egret.tech import layers as L
 
 from conftest import BUILD
 
 WORK = BUILD / "block"
+FAULT = WORK / "fault"
+STEP = 0.01      # ns: planted constraints put the worst slack this far past zero
 
 
 @pytest.fixture(scope="module")
 def res(lib_dir, gds_dir):
     kit.root()
-    return block.run(WORK, liberty=lib_dir / "egret_sc__tt_025C_1v80.lib",
-                     lef=lib_dir / "egret_sc.lef", gds_dir=gds_dir)
+    return block.run(WORK, lib_dir=lib_dir, gds_dir=gds_dir)
+
+
+def planted_sdc(name, text):
+    FAULT.mkdir(parents=True, exist_ok=True)
+    path = FAULT / name
+    path.write_text(text)
+    return path
+
+
+def timed(lib_dir, corner, sdc=block.SDC, spef=None, name="sta"):
+    """OpenSTA on the routed block at `corner`, with a planted SDC or SPEF."""
+    spef = spef or block.spef_file(WORK, corner)
+    return block.sta(WORK, block.lib_file(lib_dir, corner), WORK / f"{block.TOP}.route.v",
+                     spef, sdc, name)
 
 
 def test_synthesis_keeps_the_inverters(res):
@@ -26,8 +42,98 @@ def test_synthesis_keeps_the_inverters(res):
 
 
 def test_sta_reports_a_path_through_our_cell(res):
-    assert "data arrival time" in res.sta
-    assert re.search(r"/Y \(egret_sc__inv_1\)", res.sta)
+    assert set(res.timing) == set(spec.corners())
+    for t in res.timing.values():
+        assert "data arrival time" in t.report
+        assert re.search(r"/Y \(egret_sc__inv_1\)", t.report)
+
+
+def test_slack_meets_spec(res):
+    """Setup and hold worst slack >= 0 where spec.yaml `slack` asks for them."""
+    for c, t in res.timing.items():
+        print(f"{c}: setup {t.setup:.4f} ns, hold {t.hold:.4f} ns")
+    assert not block.violations(res.timing)
+
+
+def test_spef_read_at_every_corner(res):
+    """Every signal net carries wire capacitance from its corner's SPEF."""
+    for c, t in res.timing.items():
+        assert not block.unwired(t), c
+
+
+def test_each_corner_extracted_with_its_rc_rules(res):
+    """What OpenRCX read for each SPEF is spec.yaml's RC corner of that corner."""
+    log = (WORK / "openroad.log").read_text()
+    want = {c: kit.root() / spec.load()["rc"][v["rc"]] for c, v in spec.corners().items()}
+    assert block.rules_read(log) == want
+
+
+def test_planted_rc_swap_is_caught(res):
+    """The same log with the ss and ff rules swapped: the pairing check fails."""
+    log = (WORK / "openroad.log").read_text()
+    rc = spec.load()["rc"]
+    bad = log.replace(rc["max"], "@").replace(rc["min"], rc["max"]).replace("@", rc["min"])
+    want = {c: kit.root() / rc[v["rc"]] for c, v in spec.corners().items()}
+    assert block.rules_read(bad) != want
+
+
+def period_cut(res, corner, step):
+    """The clock period that leaves `step` ns of setup slack at `corner`."""
+    return spec.load()["block"]["clock"]["period"] - res.timing[corner].setup + step
+
+
+@pytest.mark.parametrize("corner", spec.load()["slack"]["setup"])
+@pytest.mark.parametrize("step", [-STEP, STEP])
+def test_planted_period_just_past_zero_setup(res, lib_dir, corner, step):
+    """The period cut to STEP past where setup slack crosses zero fails; STEP inside passes."""
+    period = period_cut(res, corner, step)
+    print(f"{corner}: setup slack crosses zero at {period - step:.4f} ns; planted {period:.4f}")
+    text, n = re.subn(r"-period \S+", f"-period {period:.4f}", block.SDC.read_text())
+    assert n == 1
+    sdc = planted_sdc(f"period_{corner}_{step}.sdc", text)
+    t = timed(lib_dir, corner, sdc, name=f"sta_period_{corner}_{step}")
+    assert t.setup == pytest.approx(step, abs=2e-4)
+    assert bool(block.violations({**res.timing, corner: t})) == (step < 0)
+
+
+@pytest.mark.parametrize("corner", spec.load()["slack"]["hold"])
+@pytest.mark.parametrize("step", [-STEP, STEP])
+def test_planted_min_output_delay_just_past_zero_hold(res, lib_dir, corner, step):
+    """A min output delay that leaves hold slack STEP past zero fails; STEP inside passes.
+    Hold slack = arrival + min output delay, so the delay that zeroes it is known."""
+    out = spec.load()["block"]["output_delay"]
+    x = out - res.timing[corner].hold + step
+    print(f"{corner}: hold slack crosses zero at min output delay {x - step:.4f} ns; planted {x:.4f}")
+    clock = spec.load()["block"]["clock"]["name"]
+    sdc = planted_sdc(f"hold_{corner}_{step}.sdc", block.SDC.read_text()
+                      + f"set_output_delay -min {x:.4f} -clock {clock} [all_outputs]\n")
+    t = timed(lib_dir, corner, sdc, name=f"sta_hold_{corner}_{step}")
+    assert t.hold == pytest.approx(step, abs=2e-4)
+    assert bool(block.violations({**res.timing, corner: t})) == (step < 0)
+
+
+@pytest.mark.parametrize("kind", ["missing", "empty"])
+def test_planted_spef_missing_or_empty_fails(res, lib_dir, kind):
+    """OpenSTA stops on read_spef: no slack is reported from a block without parasitics."""
+    corner = next(iter(spec.corners()))
+    spef = FAULT / f"{kind}.spef"
+    FAULT.mkdir(parents=True, exist_ok=True)
+    spef.unlink(missing_ok=True)
+    if kind == "empty":
+        spef.write_text("")
+    with pytest.raises(RuntimeError, match=rf"(?s)sta_{kind} failed .*Error: .*{spef.name}"):
+        timed(lib_dir, corner, spef=spef, name=f"sta_{kind}")
+
+
+def test_planted_spef_with_one_net_is_caught(res, lib_dir):
+    """The SPEF cut after its first net: OpenSTA reads it, the other nets have no wire."""
+    corner = next(iter(spec.corners()))
+    text = block.spef_file(WORK, corner).read_text()
+    first = text.index("*D_NET")
+    spef = FAULT / "one_net.spef"
+    spef.write_text(text[:text.index("*END", first) + len("*END")] + "\n")
+    t = timed(lib_dir, corner, spef=spef, name="sta_one_net")
+    assert block.unwired(t)
 
 
 def test_taps_within_latchup_pitch(res):
@@ -64,7 +170,7 @@ def test_planted_drc_fault_is_caught(res):
     lib = gdstk.read_gds(str(res.gds))
     top = next(c for c in lib.cells if c.name == block.TOP)
     top.add(gdstk.rectangle((0.3, 0.3), (0.4, 0.4), layer=L.LI1[0], datatype=L.LI1[1]))
-    bad = WORK / "fault" / "drc.gds"
+    bad = FAULT / "drc.gds"
     bad.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(bad))
     assert magic_drc.drc(bad, block.TOP, bad.parent / "magic").count > 0
@@ -75,8 +181,8 @@ def test_planted_lvs_fault_is_caught(res):
     """One inverter input moved onto port f in the reference netlist: LVS must fail."""
     text = (WORK / f"{block.TOP}.pwr.v").read_text()
     net = next(n for n in re.findall(r"\.A\(([^)]+)\)", text) if n.strip() != "f")
-    bad = WORK / "fault" / "rewired.v"
+    bad = FAULT / "rewired.v"
     bad.parent.mkdir(parents=True, exist_ok=True)
     bad.write_text(text.replace(f".A({net})", ".A(f)", 1))
     spice = WORK / "lvs" / f"{block.TOP}.spice"
-    assert not block.compare(WORK / "fault", spice, bad)
+    assert not block.compare(FAULT, spice, bad)

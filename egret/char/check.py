@@ -1,5 +1,7 @@
-"""Checks of a Liberty file: figure-by-figure against a regeneration, and
-tables against a fresh simulation between their index points."""
+"""Checks of a Liberty file: group-by-group and attribute-by-attribute against a
+regeneration, and tables against a fresh simulation between their index points.
+
+Every limit is inclusive: a difference equal to it passes (see within)."""
 from pathlib import Path
 
 from egret.char import bench, libparse as lp
@@ -10,21 +12,65 @@ TIME_ABS = 0.5e-3   # ns: times may instead differ by 0.5 ps
 TIME_GROUPS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SIM_REL = 0.05      # off-grid simulation against the table's interpolation
 SIM_ABS = 2e-3      # ns
+ROUNDING = 1e-9     # of a limit: binary rounding of two figures, not a tolerance
 
 
-def _is_time(path):
-    return any(str(s).startswith(TIME_GROUPS) for s in path)
+def within(d, limit):
+    """d <= limit.  Two figures whose difference is the limit in decimal may differ by a
+    hair more in binary; the slack (1e-9 of the limit, far below every file's last
+    digit) keeps that case passing, as documented, and widens nothing measurable."""
+    return d <= limit * (1 + ROUNDING)
+
+
+def _is_time(key):
+    """A delay or transition table's values (not its indices, not power)."""
+    return key[-1].startswith("values(") and any(str(s).startswith(TIME_GROUPS) for s in key)
+
+
+def close(key, a, b):
+    """Figure b of a regeneration agrees with a: within REL of a, or TIME_ABS for times."""
+    d = abs(a - b)
+    return within(d, REL * abs(a)) or (_is_time(key) and within(d, TIME_ABS))
+
+
+def _nums(s):
+    try:
+        return lp.floats(s)
+    except ValueError:
+        return None
+
+
+def _args(key, x, y):
+    """Mismatches between the argument lists x and y of the attribute at `key`."""
+    if len(x) != len(y):
+        return [(key, x, y)]
+    bad = []
+    for n, (s, t) in enumerate(zip(x, y)):
+        u, v = _nums(s), _nums(t)
+        if u is None or v is None or len(u) != len(v):
+            if s != t:                          # strings, or a number against a string
+                bad.append(((*key, n), s, t))
+            continue
+        bad += [((*key, n, m), p, q) for m, (p, q) in enumerate(zip(u, v))
+                if not close(key, p, q)]
+    return bad
 
 
 def compare(ref, new):
-    """Mismatches [(where, ref, new)] between two Liberty files, every number."""
-    a = dict(lp.numbers(lp.read(ref)))
-    b = dict(lp.numbers(lp.read(new)))
-    bad = [(k, a.get(k), b.get(k)) for k in sorted(set(a) ^ set(b), key=str)]
-    for k in sorted(set(a) & set(b), key=str):
-        d = abs(a[k] - b[k])
-        if d > REL * abs(a[k]) and not (_is_time(k) and d <= TIME_ABS):
-            bad.append((k, a[k], b[k]))
+    """Mismatches [(where, ref, new)] between two Liberty files: every group present in
+    both (a missing or added group is reported once, not its contents), every attribute
+    present in both, strings equal, numbers close.  An unreadable file raises."""
+    a, b = (lp.flat(lp.read_root(p)) for p in (ref, new))
+    only = set(a) ^ set(b)
+    bad = [(k, a.get(k), b.get(k)) for k in sorted(only)
+           if not any(k[:n] in only for n in range(1, len(k)))]
+    for k in sorted(set(a) & set(b)):
+        x, y = a[k], b[k]
+        if lp.GROUP in (x, y):
+            if x != y:
+                bad.append((k, x, y))
+        else:
+            bad += _args(k, x, y)
     return bad
 
 
@@ -51,6 +97,6 @@ def against_sim(lib, cellname, sim, slew, load):
     bad = []
     for (pin, out, kind), s in sim.items():
         t = lp.arc_table(g, cellname, out, kind, pin).at(slew, load)
-        if abs(t - s) > max(SIM_REL * abs(s), SIM_ABS):
+        if not within(abs(t - s), max(SIM_REL * abs(s), SIM_ABS)):
             bad.append(((pin, out, kind), s, t))
     return bad

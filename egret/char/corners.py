@@ -33,9 +33,11 @@ def geom(lo, hi, n):
     return tuple(float(f"{lo * k ** i:.3g}") for i in range(n))
 
 
-# For a 1x cell: hd-like input slews (ns) and output loads (pF), 7 x 7.
-SLEWS = geom(0.01, 1.5, 7)
-LOADS = geom(0.0005, 0.1, 7)
+# For a 1x cell: hd's ranges of input slew (ns) and output load (pF), 8 x 8.  hd's 7 x 7
+# spacing left bilinear lookup 5.1-5.5% off a simulation between index points at ff
+# (inv_1 cell_fall); 8 points per axis bring the worst to 3.5%.
+SLEWS = geom(0.01, 1.5, 8)
+LOADS = geom(0.0005, 0.1, 8)
 MAX_TRANSITION = float(spec.load()["liberty"]["max_transition"])
 assert MAX_TRANSITION == SLEWS[-1], "the slew index must end at max_transition"
 

@@ -7,10 +7,11 @@ from pathlib import Path
 
 from egret import kit
 from egret.char.bench import RAILS, RESULT, SPICEINIT
+from egret.char.check import within
 from egret.char.logic import arcs, evaluate
 from egret.signoff.extract import ports
 
-SWING = 0.10        # of VDD, from the rail
+SWING = 0.10        # of VDD, from the rail (exactly 10% off passes)
 LOAD = 5e-15        # F on every output
 EDGE = 50e-12       # s, input ramp
 T = (1e-9, 3e-9, 5e-9)     # edges at T[0], T[1]; end at T[2]
@@ -80,7 +81,7 @@ def misses(cell, corner, got):
             for s in range(len(T)):
                 want = evaluate(cell.function[o], expected(st, pin, s))
                 v = got.get((k, f"{o}_{s}"))
-                ok = v is not None and abs(v - want * corner.vdd) <= SWING * corner.vdd
+                ok = v is not None and within(abs(v - want * corner.vdd), SWING * corner.vdd)
                 if not ok:
                     bad.append(((pin, start), o, s, v, want))
     return bad

@@ -16,6 +16,7 @@ class Group:
     attrs: dict = field(default_factory=dict)   # name -> value, or list of args (complex)
     groups: list = field(default_factory=list)
     complex: list = field(default_factory=list)   # every (name, args), repeats kept
+    simple: list = field(default_factory=list)    # every (name, value), repeats kept
 
     def find(self, kind, name=None):
         return [g for g in self.groups if g.kind == kind and (name is None or g.args[:1] == [name])]
@@ -36,18 +37,26 @@ def _unq(t):
     return t[1:-1] if t.startswith('"') else t
 
 
-def parse_text(text):
+def parse_root(text):
+    """Every top-level group of `text` under a Group 'root'; unbalanced braces raise."""
     toks = TOKEN.findall(_strip(text))
     root = Group("root", [])
     stack, i = [root], 0
     while i < len(toks):
         t = toks[i]
         if t == "}":
+            if len(stack) == 1:
+                raise ValueError("Liberty: '}' closes no group")
             stack.pop()
             i += 1
+        elif t == ";":                                 # stray separator
+            i += 1
+        elif i + 2 >= len(toks):
+            raise ValueError(f"Liberty: ends inside a statement at {t!r}")
         elif toks[i + 1] == ":":                       # simple attribute
             stack[-1].attrs[t] = _unq(toks[i + 2])
-            i += 4 if toks[i + 3] == ";" else 3
+            stack[-1].simple.append((t, _unq(toks[i + 2])))
+            i += 4 if i + 3 < len(toks) and toks[i + 3] == ";" else 3
         elif toks[i + 1] == "(":                       # group or complex attribute
             j = toks.index(")", i)
             args = [_unq(a) for a in toks[i + 2:j] if a != ","]
@@ -61,12 +70,23 @@ def parse_text(text):
                 stack[-1].complex.append((t, args))
                 i = j + 2 if j + 1 < len(toks) and toks[j + 1] == ";" else j + 1
         else:
-            i += 1
-    return root.groups[0]
+            raise ValueError(f"Liberty: {t!r} {toks[i + 1]!r} is no statement")
+    if len(stack) != 1:
+        raise ValueError(f"Liberty: {len(stack) - 1} group(s) never closed, "
+                         f"innermost {stack[-1].kind}({','.join(stack[-1].args)})")
+    return root
+
+
+def parse_text(text):
+    return parse_root(text).groups[0]
 
 
 def read(path):
     return parse_text(Path(path).read_text())
+
+
+def read_root(path):
+    return parse_root(Path(path).read_text())
 
 
 def floats(s):
@@ -117,17 +137,40 @@ def arc_table(lib, cellname, out, kind, related=None):
     raise KeyError(f"{cellname}/{out}: no {kind}")
 
 
-def numbers(g, path=()):
-    """Every number in group `g`: [(path, value)], for figure-by-figure comparison."""
-    out = []
-    simple = [(k, [v]) for k, v in g.attrs.items() if not isinstance(v, list)]
-    for c, (k, vals) in enumerate(simple + g.complex):
-        for n, s in enumerate(vals):
-            try:
-                nums = floats(s)
-            except (ValueError, AttributeError):
-                continue
-            out += [((*path, f"{k}#{c}", n, m), x) for m, x in enumerate(nums)]
-    for n, sub in enumerate(g.groups):
-        out += numbers(sub, (*path, f"{sub.kind}({','.join(sub.args)})#{n}"))
+def entries(g, path=()):
+    """Every group and attribute under `g`, flattened: {key: value} where a key is the
+    path of groups 'kind(args)#n' (n counts siblings of the same kind and args) ending
+    in 'name:#n' (simple) or 'name()#n' (complex), and a value is the list of the
+    attribute's (unquoted) arguments, or GROUP for a group itself."""
+    out = {}
+    seen = {}
+    for sep, items in ((":", [(k, [v]) for k, v in g.simple]), ("()", g.complex)):
+        for k, vals in items:
+            key = _nth(seen, f"{k}{sep}")
+            out[(*path, key)] = list(vals)
+    for sub in g.groups:
+        p = (*path, _nth(seen, f"{sub.kind}({','.join(sub.args)})"))
+        out[p] = GROUP
+        out.update(entries(sub, p))
     return out
+
+
+GROUP = "<group>"
+
+
+def flat(root):
+    """entries() of every top-level group of a parse_root() tree, each keyed by its
+    position and its arguments an entry '(args)', so a renamed library is one changed
+    name rather than a library missing (hiding every difference inside) and another added."""
+    out = {}
+    for n, g in enumerate(root.groups):
+        p = (f"{g.kind}#{n}",)
+        out[p] = GROUP
+        out[(*p, "(args)")] = list(g.args)
+        out.update(entries(g, p))
+    return out
+
+
+def _nth(seen, name):
+    seen[name] = seen.get(name, -1) + 1
+    return f"{name}#{seen[name]}"

@@ -6,10 +6,12 @@ from pathlib import Path
 
 from egret.cells import CELLS, POWER
 from egret.char import corners as cc, libparse as lp
+from egret.char.check import within
 from egret.char.logic import tokens
 
 OPS = {"!": "~", "&": "&", "*": "&", "|": "|", "+": "|", "^": "^", "(": "(", ")": ")"}
 SPEC = re.compile(r"\((\w+) => (\w+)\) = \(([-\d.]+), ([-\d.]+)\);")
+TOL = 0.5e-3     # ns: the model writes ns to 3 decimals, so rounding moves a delay 0.5 ps at most
 
 
 def expr(fn):
@@ -74,12 +76,13 @@ def specify(text):
 
 
 def mismatches(cell, text, libdir):
-    """[(arc, written, from Liberty)] where the model's delays are not the Liberty's (1 ps)."""
+    """[(arc, written, from Liberty)] where a written (rise, fall) delay is more than TOL
+    from the Liberty's (a difference of exactly TOL passes)."""
     want = delays(cell, libdir)
     got = specify(text)
     bad = [(k, got.get(k), want.get(k)) for k in set(want) ^ set(got)]
     for k in set(want) & set(got):
-        if any(abs(a - b) > 0.5e-3 + 1e-9 for a, b in zip(got[k], want[k])):
+        if not all(within(abs(a - b), TOL) for a, b in zip(got[k], want[k])):
             bad.append((k, got[k], want[k]))
     return bad
 
