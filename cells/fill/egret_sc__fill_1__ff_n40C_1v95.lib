@@ -32,17 +32,17 @@ library ("egret_sc__fill_1__ff_n40C_1v95") {
     slew_upper_threshold_pct_fall : 80.0000000000;
     slew_upper_threshold_pct_rise : 80.0000000000;
     slew_derate_from_library : 1.0000000000;
-    lu_table_template ("del_1_7_7") {
+    lu_table_template ("del_1_8_8") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1("1, 2, 3, 4, 5, 6, 7");
-        index_2("1, 2, 3, 4, 5, 6, 7");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
     }
     power_lut_template ("power_outputs_1") {
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
-        index_1("1, 2, 3, 4, 5, 6, 7");
-        index_2("1, 2, 3, 4, 5, 6, 7");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
     }
     voltage_map("VGND", 0.0000000000);
     voltage_map("VNB", 0.0000000000);

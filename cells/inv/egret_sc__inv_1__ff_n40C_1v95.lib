@@ -32,17 +32,17 @@ library ("egret_sc__inv_1__ff_n40C_1v95") {
     slew_upper_threshold_pct_fall : 80.0000000000;
     slew_upper_threshold_pct_rise : 80.0000000000;
     slew_derate_from_library : 1.0000000000;
-    lu_table_template ("del_1_7_7") {
+    lu_table_template ("del_1_8_8") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1("1, 2, 3, 4, 5, 6, 7");
-        index_2("1, 2, 3, 4, 5, 6, 7");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
     }
     power_lut_template ("power_outputs_1") {
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
-        index_1("1, 2, 3, 4, 5, 6, 7");
-        index_2("1, 2, 3, 4, 5, 6, 7");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
     }
     voltage_map("VGND", 0.0000000000);
     voltage_map("VNB", 0.0000000000);
@@ -94,77 +94,83 @@ library ("egret_sc__inv_1__ff_n40C_1v95") {
             function : "(!A)";
             internal_power () {
                 fall_power ("power_outputs_1") {
-                    index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("-0.0018211240, -0.0030869440, -0.0062436702, -0.0140633017, -0.0330947165, -0.0792775913, -0.1906833237", \
-                    "-0.0020127475, -0.0032652237, -0.0063756589, -0.0141401814, -0.0331320132, -0.0792938182, -0.1906898611", \
-                    "-0.0021508332, -0.0034364457, -0.0065382248, -0.0142631039, -0.0332014725, -0.0793273800, -0.1907050149", \
-                    "-0.0019918529, -0.0033737604, -0.0065998500, -0.0143631597, -0.0332896079, -0.0793730366, -0.1907256491", \
-                    "-0.0007584220, -0.0023584843, -0.0059664728, -0.0141251840, -0.0332264556, -0.0793674054, -0.1907237989", \
-                    "0.0030292694, 0.0011693936, -0.0029906700, -0.0121491169, -0.0322664945, -0.0789076505, -0.1905058518", \
-                    "0.0127264579, 0.0105797176, 0.0057690755, -0.0047543616, -0.0273017727, -0.0763711330, -0.1891626564");
+                    index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
+                    values("-0.0018211240, -0.0028339598, -0.0050336362, -0.0098494925, -0.0201846895, -0.0424043169, -0.0897329748, -0.1906833237", \
+                    "-0.0019859875, -0.0029853917, -0.0051545545, -0.0099308181, -0.0202314747, -0.0424283553, -0.0897444318, -0.1906884004", \
+                    "-0.0021242753, -0.0031308399, -0.0053040665, -0.0100518445, -0.0203104084, -0.0424726687, -0.0897673752, -0.1907000357", \
+                    "-0.0021379754, -0.0031936722, -0.0054081257, -0.0101691403, -0.0204106105, -0.0425332956, -0.0898001619, -0.1907164424", \
+                    "-0.0016486472, -0.0028358520, -0.0052214005, -0.0101369564, -0.0204454559, -0.0425846048, -0.0898315519, -0.1907323845", \
+                    "-0.0000361007, -0.0013850385, -0.0040657506, -0.0094215601, -0.0201088217, -0.0424339382, -0.0897717377, -0.1907013660", \
+                    "0.0039337122, 0.0023974984, -0.0006449193, -0.0066553437, -0.0183243348, -0.0414868535, -0.0892503452, -0.1904235563", \
+                    "0.0127264579, 0.0109941521, 0.0075492349, 0.0007518100, -0.0123227235, -0.0375929894, -0.0870965993, -0.1891626564");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
-                    index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0079570507, 0.0094499703, 0.0129127209, 0.0210111465, 0.0402173733, 0.0864879344, 0.1979346909", \
-                    "0.0077907937, 0.0092266953, 0.0126497828, 0.0207884564, 0.0400806782, 0.0864192943, 0.1979015409", \
-                    "0.0078390560, 0.0092024566, 0.0125109426, 0.0205606962, 0.0398749530, 0.0862921541, 0.1978371907", \
-                    "0.0082843770, 0.0095866256, 0.0127679912, 0.0206039858, 0.0397482026, 0.0861336187, 0.1977318902", \
-                    "0.0096682910, 0.0108673846, 0.0138824931, 0.0214612048, 0.0401857815, 0.0862332627, 0.1976772892", \
-                    "0.0134297802, 0.0144236168, 0.0171135823, 0.0242438524, 0.0423851842, 0.0875651103, 0.1982505869", \
-                    "0.0230154483, 0.0236869304, 0.0257427169, 0.0319445920, 0.0489644788, 0.0927778449, 0.2016084815");
+                    index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
+                    values("0.0079570507, 0.0091606489, 0.0116141967, 0.0166886803, 0.0272200422, 0.0495592355, 0.0969510463, 0.1979346909", \
+                    "0.0078027277, 0.0089660389, 0.0113869827, 0.0164759352, 0.0270642371, 0.0494662204, 0.0969013212, 0.1979093409", \
+                    "0.0077926265, 0.0089018642, 0.0112533490, 0.0162750851, 0.0268649470, 0.0493203603, 0.0968141561, 0.1978605907", \
+                    "0.0080268798, 0.0090934514, 0.0113553338, 0.0162489548, 0.0267268867, 0.0491550000, 0.0966862358, 0.1977806405", \
+                    "0.0087109392, 0.0097226379, 0.0118995197, 0.0166566992, 0.0269195461, 0.0491407644, 0.0965848352, 0.1976811899", \
+                    "0.0103979805, 0.0113198817, 0.0133600880, 0.0179240031, 0.0279142399, 0.0497419483, 0.0968254640, 0.1977260387", \
+                    "0.0143190382, 0.0150752478, 0.0168627147, 0.0210808557, 0.0306475526, 0.0519429109, 0.0982786017, 0.1984709364", \
+                    "0.0230154483, 0.0235430205, 0.0249047048, 0.0284787608, 0.0372559027, 0.0576339810, 0.1028733818, 0.2016084815");
                 }
             }
             max_capacitance : 0.1000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
-                cell_fall ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0114078000, 0.0135834000, 0.0186194000, 0.0305200000, 0.0589991000, 0.1278270000, 0.2937250000", \
-                    "0.0147808000, 0.0175236000, 0.0227839000, 0.0346936000, 0.0631950000, 0.1320370000, 0.2979430000", \
-                    "0.0179821000, 0.0221979000, 0.0302483000, 0.0445114000, 0.0729253000, 0.1417420000, 0.3076360000", \
-                    "0.0193986000, 0.0256595000, 0.0378416000, 0.0594837000, 0.0955173000, 0.1642790000, 0.3300030000", \
-                    "0.0146443000, 0.0238488000, 0.0417879000, 0.0742137000, 0.1288100000, 0.2168380000, 0.3824850000", \
-                    "-0.0081606800, 0.0053300000, 0.0317560000, 0.0795672000, 0.1607160000, 0.2938700000, 0.5044050000", \
-                    "-0.0766676000, -0.0575117000, -0.0192289000, 0.0510021000, 0.1708410000, 0.3681470000, 0.6851130000");
+                cell_fall ("del_1_8_8") {
+                    index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
+                    values("0.0114078000, 0.0131612000, 0.0167259000, 0.0241507000, 0.0397075000, 0.0728847000, 0.1433990000, 0.2937250000", \
+                    "0.0142859000, 0.0164009000, 0.0200504000, 0.0274791000, 0.0430557000, 0.0762491000, 0.1467740000, 0.2971050000", \
+                    "0.0171470000, 0.0202058000, 0.0255404000, 0.0344202000, 0.0499888000, 0.0831646000, 0.1536850000, 0.3040140000", \
+                    "0.0191828000, 0.0235317000, 0.0311602000, 0.0439078000, 0.0639357000, 0.0974765000, 0.1678850000, 0.3181700000", \
+                    "0.0185701000, 0.0245922000, 0.0352690000, 0.0533806000, 0.0820949000, 0.1259470000, 0.1972970000, 0.3473130000", \
+                    "0.0107875000, 0.0191946000, 0.0340638000, 0.0593103000, 0.0996767000, 0.1621940000, 0.2558670000, 0.4076520000", \
+                    "-0.0141540000, -0.0025687500, 0.0181177000, 0.0533847000, 0.1097600000, 0.1977430000, 0.3307000000, 0.5285100000", \
+                    "-0.0766676000, -0.0610820000, -0.0328069000, 0.0159879000, 0.0947024000, 0.2177070000, 0.4044980000, 0.6851130000");
                 }
-                cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0208957000, 0.0263633000, 0.0390437000, 0.0687277000, 0.1391620000, 0.3088520000, 0.7175560000", \
-                    "0.0254681000, 0.0307046000, 0.0431892000, 0.0729565000, 0.1436460000, 0.3135490000, 0.7223680000", \
-                    "0.0356619000, 0.0419731000, 0.0543150000, 0.0836584000, 0.1543320000, 0.3244520000, 0.7334590000", \
-                    "0.0504814000, 0.0598316000, 0.0778813000, 0.1102210000, 0.1801060000, 0.3499890000, 0.7591070000", \
-                    "0.0741417000, 0.0871437000, 0.1134780000, 0.1616260000, 0.2426510000, 0.4110540000, 0.8194260000", \
-                    "0.1179420000, 0.1347600000, 0.1698170000, 0.2383270000, 0.3589390000, 0.5560430000, 0.9613490000", \
-                    "0.2057590000, 0.2272200000, 0.2725070000, 0.3626170000, 0.5321680000, 0.8250760000, 1.2956100000");
+                cell_rise ("del_1_8_8") {
+                    index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
+                    values("0.0208957000, 0.0252979000, 0.0342817000, 0.0528804000, 0.0914966000, 0.1734210000, 0.3472230000, 0.7175560000", \
+                    "0.0244885000, 0.0287335000, 0.0375708000, 0.0561705000, 0.0949473000, 0.1770640000, 0.3510010000, 0.7214110000", \
+                    "0.0324206000, 0.0368776000, 0.0454076000, 0.0637021000, 0.1024080000, 0.1846660000, 0.3587790000, 0.7293120000", \
+                    "0.0434477000, 0.0498925000, 0.0612464000, 0.0804197000, 0.1186180000, 0.2006820000, 0.3748580000, 0.7455270000", \
+                    "0.0591447000, 0.0680293000, 0.0839572000, 0.1108240000, 0.1534260000, 0.2346880000, 0.4084030000, 0.7789730000", \
+                    "0.0838442000, 0.0952428000, 0.1163910000, 0.1536450000, 0.2136590000, 0.3064700000, 0.4788020000, 0.8483350000", \
+                    "0.1268930000, 0.1410430000, 0.1675830000, 0.2159770000, 0.2983510000, 0.4291380000, 0.6263720000, 0.9932940000", \
+                    "0.2057590000, 0.2231480000, 0.2561140000, 0.3166060000, 0.4226060000, 0.6012350000, 0.8791000000, 1.2956100000");
                 }
-                fall_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0068633300, 0.0095355000, 0.0160886000, 0.0319277000, 0.0701882000, 0.1628620000, 0.3863410000", \
-                    "0.0097101900, 0.0116839000, 0.0169912000, 0.0319533000, 0.0701960000, 0.1628640000, 0.3863420000", \
-                    "0.0155739000, 0.0183294000, 0.0241287000, 0.0360061000, 0.0705742000, 0.1628950000, 0.3863540000", \
-                    "0.0252871000, 0.0295152000, 0.0376621000, 0.0530894000, 0.0814266000, 0.1639980000, 0.3864110000", \
-                    "0.0439280000, 0.0497821000, 0.0612278000, 0.0830429000, 0.1209600000, 0.1902500000, 0.3888120000", \
-                    "0.0808910000, 0.0890417000, 0.1053560000, 0.1355330000, 0.1895020000, 0.2812410000, 0.4483670000", \
-                    "0.1585490000, 0.1691170000, 0.1913100000, 0.2342090000, 0.3095060000, 0.4397270000, 0.6600220000");
+                fall_transition ("del_1_8_8") {
+                    index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
+                    values("0.0068633300, 0.0090061200, 0.0136016000, 0.0234192000, 0.0442514000, 0.0888762000, 0.1838380000, 0.3863410000", \
+                    "0.0090153800, 0.0105997000, 0.0144387000, 0.0234871000, 0.0442620000, 0.0888838000, 0.1838400000, 0.3863410000", \
+                    "0.0136566000, 0.0157470000, 0.0194142000, 0.0266936000, 0.0450216000, 0.0888990000, 0.1838460000, 0.3863490000", \
+                    "0.0204734000, 0.0232870000, 0.0284808000, 0.0376355000, 0.0528222000, 0.0909824000, 0.1838620000, 0.3863760000", \
+                    "0.0318543000, 0.0357406000, 0.0427909000, 0.0549908000, 0.0751092000, 0.1082040000, 0.1884330000, 0.3864770000", \
+                    "0.0519858000, 0.0571189000, 0.0666134000, 0.0829568000, 0.1100700000, 0.1539440000, 0.2239120000, 0.3955180000", \
+                    "0.0886431000, 0.0955891000, 0.1082300000, 0.1300830000, 0.1660780000, 0.2251560000, 0.3178840000, 0.4668290000", \
+                    "0.1585490000, 0.1669510000, 0.1835360000, 0.2127730000, 0.2613170000, 0.3393280000, 0.4648450000, 0.6600220000");
                 }
                 related_pin : "A";
-                rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0188553000, 0.0264241000, 0.0446826000, 0.0890221000, 0.1962030000, 0.4558780000, 1.0820900000", \
-                    "0.0193143000, 0.0264270000, 0.0446843000, 0.0890243000, 0.1962050000, 0.4558780000, 1.0820900000", \
-                    "0.0261591000, 0.0315648000, 0.0468083000, 0.0890554000, 0.1962190000, 0.4558840000, 1.0820900000", \
-                    "0.0393800000, 0.0470444000, 0.0618982000, 0.0967686000, 0.1964420000, 0.4559110000, 1.0821000000", \
-                    "0.0592777000, 0.0705710000, 0.0927458000, 0.1326830000, 0.2162290000, 0.4568410000, 1.0821700000", \
-                    "0.0956287000, 0.1096390000, 0.1402790000, 0.1992690000, 0.2989190000, 0.5023680000, 1.0830600000", \
-                    "0.1741690000, 0.1895260000, 0.2248330000, 0.3023610000, 0.4489930000, 0.6917640000, 1.1844300000");
+                rise_transition ("del_1_8_8") {
+                    index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
+                    values("0.0188553000, 0.0249294000, 0.0377396000, 0.0651946000, 0.1235370000, 0.2485650000, 0.5146520000, 1.0820900000", \
+                    "0.0189309000, 0.0249111000, 0.0377419000, 0.0651952000, 0.1235370000, 0.2485650000, 0.5146530000, 1.0820900000", \
+                    "0.0232653000, 0.0280020000, 0.0389397000, 0.0652043000, 0.1235470000, 0.2485730000, 0.5146540000, 1.0820900000", \
+                    "0.0331946000, 0.0387134000, 0.0478584000, 0.0699961000, 0.1239080000, 0.2485850000, 0.5146670000, 1.0821000000", \
+                    "0.0467771000, 0.0542949000, 0.0674413000, 0.0896822000, 0.1354800000, 0.2499520000, 0.5147250000, 1.0821200000", \
+                    "0.0671706000, 0.0771917000, 0.0955314000, 0.1267610000, 0.1764050000, 0.2742690000, 0.5175260000, 1.0822400000", \
+                    "0.1033010000, 0.1147970000, 0.1376230000, 0.1799270000, 0.2496230000, 0.3580150000, 0.5667420000, 1.0872200000", \
+                    "0.1741690000, 0.1863910000, 0.2118480000, 0.2620350000, 0.3552360000, 0.5070170000, 0.7364280000, 1.1844300000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

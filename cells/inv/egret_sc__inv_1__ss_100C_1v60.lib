@@ -32,17 +32,17 @@ library ("egret_sc__inv_1__ss_100C_1v60") {
     slew_upper_threshold_pct_fall : 80.0000000000;
     slew_upper_threshold_pct_rise : 80.0000000000;
     slew_derate_from_library : 1.0000000000;
-    lu_table_template ("del_1_7_7") {
+    lu_table_template ("del_1_8_8") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1("1, 2, 3, 4, 5, 6, 7");
-        index_2("1, 2, 3, 4, 5, 6, 7");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
     }
     power_lut_template ("power_outputs_1") {
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
-        index_1("1, 2, 3, 4, 5, 6, 7");
-        index_2("1, 2, 3, 4, 5, 6, 7");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
     }
     voltage_map("VGND", 0.0000000000);
     voltage_map("VNB", 0.0000000000);
@@ -94,77 +94,83 @@ library ("egret_sc__inv_1__ss_100C_1v60") {
             function : "(!A)";
             internal_power () {
                 fall_power ("power_outputs_1") {
-                    index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("-0.0009566073, -0.0018217925, -0.0039658468, -0.0092470062, -0.0220694382, -0.0531664188, -0.1281719641", \
-                    "-0.0010811021, -0.0019246858, -0.0040345481, -0.0092833442, -0.0220859171, -0.0531731360, -0.1281744128", \
-                    "-0.0012361977, -0.0020724821, -0.0041524644, -0.0093565934, -0.0221231054, -0.0531901340, -0.1281820461", \
-                    "-0.0013446103, -0.0022021987, -0.0042926243, -0.0094679452, -0.0221891053, -0.0532218090, -0.1281959135", \
-                    "-0.0012830341, -0.0021890049, -0.0043469664, -0.0095691978, -0.0222765850, -0.0532724584, -0.1282197757", \
-                    "-0.0007842102, -0.0017672774, -0.0040553717, -0.0094422574, -0.0222699231, -0.0532958140, -0.1282353153", \
-                    "0.0008190042, -0.0002837667, -0.0027977858, -0.0085277595, -0.0217354636, -0.0530441021, -0.1281162469");
+                    index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
+                    values("-0.0009566073, -0.0016491406, -0.0031456596, -0.0064037246, -0.0133731231, -0.0283387650, -0.0602058650, -0.1281719641", \
+                    "-0.0010603178, -0.0017375791, -0.0032106901, -0.0064436367, -0.0133943920, -0.0283490483, -0.0602104411, -0.1281737840", \
+                    "-0.0011954598, -0.0018599083, -0.0033121617, -0.0065141291, -0.0134356588, -0.0283707359, -0.0602214103, -0.1281793407", \
+                    "-0.0013074613, -0.0019839898, -0.0034386417, -0.0066155563, -0.0135027836, -0.0284085822, -0.0602408999, -0.1281888189", \
+                    "-0.0013498312, -0.0020526925, -0.0035315892, -0.0067255918, -0.0135956319, -0.0284684449, -0.0602734250, -0.1282051696", \
+                    "-0.0012040683, -0.0019471121, -0.0034881559, -0.0067502737, -0.0136606882, -0.0285314517, -0.0603143517, -0.1282272548", \
+                    "-0.0006465037, -0.0014503777, -0.0030888615, -0.0064856546, -0.0135382819, -0.0285032805, -0.0603199341, -0.1282321940", \
+                    "0.0008190042, -0.0000698411, -0.0018593026, -0.0054904332, -0.0128346173, -0.0280845838, -0.0600995754, -0.1281162469");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
-                    index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0057902026, 0.0067689057, 0.0090368073, 0.0144089457, 0.0272809320, 0.0584004189, 0.1334158591", \
-                    "0.0056397224, 0.0066243935, 0.0089220551, 0.0143390255, 0.0272446118, 0.0583834587, 0.1334062589", \
-                    "0.0055199460, 0.0064825530, 0.0087692867, 0.0142175850, 0.0271726114, 0.0583466583, 0.1333902584", \
-                    "0.0055045529, 0.0064332240, 0.0086685336, 0.0140803040, 0.0270593303, 0.0582764172, 0.1333550574", \
-                    "0.0056775745, 0.0065706295, 0.0087434752, 0.0140603016, 0.0269601279, 0.0581780148, 0.1332862550", \
-                    "0.0062793129, 0.0071248000, 0.0092119816, 0.0143945360, 0.0271142023, 0.0581722492, 0.1332142494", \
-                    "0.0079429161, 0.0087061151, 0.0106512328, 0.0156143631, 0.0280282695, 0.0587055164, 0.1334206365");
+                    index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
+                    values("0.0057902026, 0.0065798498, 0.0081842162, 0.0115321487, 0.0185606213, 0.0335586853, 0.0654416914, 0.1334158591", \
+                    "0.0056600105, 0.0064546177, 0.0080782801, 0.0114593486, 0.0185164611, 0.0335351652, 0.0654296913, 0.1334094589", \
+                    "0.0055449541, 0.0063246654, 0.0079470157, 0.0113462282, 0.0184415808, 0.0334919649, 0.0654068109, 0.1333966586", \
+                    "0.0054950655, 0.0062511287, 0.0078401191, 0.0112206276, 0.0183297401, 0.0334177242, 0.0653632903, 0.1333726579", \
+                    "0.0055480561, 0.0062803914, 0.0078292697, 0.0111574262, 0.0182287788, 0.0333127628, 0.0652887289, 0.1333246566", \
+                    "0.0057878294, 0.0064947886, 0.0079994429, 0.0112596634, 0.0182374160, 0.0332538801, 0.0652031261, 0.1332622538", \
+                    "0.0064282397, 0.0070988149, 0.0085437093, 0.0117082978, 0.0185609303, 0.0334183544, 0.0652356005, 0.1332110481", \
+                    "0.0079429161, 0.0085528513, 0.0098995377, 0.0129217262, 0.0195737187, 0.0341770628, 0.0657000689, 0.1334206365");
                 }
             }
-            max_capacitance : 0.0833000000;
+            max_capacitance : 0.0835000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
-                cell_fall ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0218658000, 0.0263581000, 0.0367910000, 0.0615832000, 0.1210750000, 0.2649620000, 0.6118300000", \
-                    "0.0269619000, 0.0315274000, 0.0420939000, 0.0670157000, 0.1265900000, 0.2705180000, 0.6174040000", \
-                    "0.0385123000, 0.0438448000, 0.0544978000, 0.0795621000, 0.1392590000, 0.2832640000, 0.6301850000", \
-                    "0.0560093000, 0.0645127000, 0.0806293000, 0.1087810000, 0.1685210000, 0.3126030000, 0.6595690000", \
-                    "0.0808946000, 0.0944138000, 0.1202610000, 0.1650700000, 0.2371980000, 0.3810480000, 0.7279380000", \
-                    "0.1144560000, 0.1358030000, 0.1766960000, 0.2480530000, 0.3627340000, 0.5401510000, 0.8861970000", \
-                    "0.1564530000, 0.1895260000, 0.2534190000, 0.3658360000, 0.5477500000, 0.8285610000, 1.2530900000");
+                cell_fall ("del_1_8_8") {
+                    index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
+                    values("0.0218658000, 0.0254848000, 0.0328593000, 0.0482996000, 0.0807656000, 0.1501000000, 0.2975210000, 0.6118300000", \
+                    "0.0259275000, 0.0296022000, 0.0370685000, 0.0526093000, 0.0851514000, 0.1545310000, 0.3019760000, 0.6162970000", \
+                    "0.0346233000, 0.0383274000, 0.0458380000, 0.0614763000, 0.0941287000, 0.1635830000, 0.3110700000, 0.6254130000", \
+                    "0.0477707000, 0.0534555000, 0.0633659000, 0.0798751000, 0.1125910000, 0.1821170000, 0.3296660000, 0.6440410000", \
+                    "0.0656998000, 0.0741912000, 0.0890293000, 0.1133330000, 0.1507730000, 0.2202650000, 0.3678060000, 0.6821950000", \
+                    "0.0895290000, 0.1021310000, 0.1241610000, 0.1605140000, 0.2161670000, 0.2989830000, 0.4462470000, 0.7604410000", \
+                    "0.1199660000, 0.1385310000, 0.1710890000, 0.2250560000, 0.3080160000, 0.4310170000, 0.6080240000, 0.9215380000", \
+                    "0.1564530000, 0.1833640000, 0.2310300000, 0.3104320000, 0.4333080000, 0.6160990000, 0.8786370000, 1.2530900000");
                 }
-                cell_rise ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0354482000, 0.0442316000, 0.0645337000, 0.1125210000, 0.2273650000, 0.5049120000, 1.1738900000", \
-                    "0.0397513000, 0.0485524000, 0.0690551000, 0.1173750000, 0.2324890000, 0.5101880000, 1.1792400000", \
-                    "0.0514987000, 0.0600549000, 0.0804025000, 0.1288990000, 0.2443660000, 0.5223360000, 1.1915300000", \
-                    "0.0745297000, 0.0863067000, 0.1085070000, 0.1565800000, 0.2721050000, 0.5503860000, 1.2198200000", \
-                    "0.1052740000, 0.1243350000, 0.1603980000, 0.2224710000, 0.3380810000, 0.6160860000, 1.2857100000", \
-                    "0.1434330000, 0.1729060000, 0.2302280000, 0.3303320000, 0.4894090000, 0.7699270000, 1.4385000000", \
-                    "0.1903580000, 0.2328650000, 0.3180630000, 0.4738010000, 0.7291540000, 1.1191600000, 1.7940800000");
+                cell_rise ("del_1_8_8") {
+                    index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
+                    values("0.0354482000, 0.0425266000, 0.0568971000, 0.0868351000, 0.1495710000, 0.2833600000, 0.5677080000, 1.1738900000", \
+                    "0.0388282000, 0.0459240000, 0.0604198000, 0.0905921000, 0.1535580000, 0.2875060000, 0.5719450000, 1.1781700000", \
+                    "0.0469585000, 0.0538999000, 0.0683250000, 0.0986133000, 0.1618330000, 0.2960250000, 0.5806210000, 1.1869400000", \
+                    "0.0638882000, 0.0717439000, 0.0858523000, 0.1158610000, 0.1791520000, 0.3135810000, 0.5984040000, 1.2048600000", \
+                    "0.0868422000, 0.0986768000, 0.1192060000, 0.1528060000, 0.2156510000, 0.3499810000, 0.6349560000, 1.2416100000", \
+                    "0.1153930000, 0.1331280000, 0.1641030000, 0.2147860000, 0.2918730000, 0.4258300000, 0.7104460000, 1.3171000000", \
+                    "0.1495050000, 0.1749110000, 0.2202160000, 0.2960190000, 0.4121470000, 0.5823060000, 0.8670280000, 1.4727300000", \
+                    "0.1903580000, 0.2249320000, 0.2878550000, 0.3965690000, 0.5686670000, 0.8246660000, 1.1879900000, 1.7940800000");
                 }
-                fall_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0154076000, 0.0211002000, 0.0348091000, 0.0680733000, 0.1484640000, 0.3432190000, 0.8128700000", \
-                    "0.0153794000, 0.0210980000, 0.0348274000, 0.0680831000, 0.1484690000, 0.3432210000, 0.8128710000", \
-                    "0.0199489000, 0.0242058000, 0.0358588000, 0.0681018000, 0.1484940000, 0.3432240000, 0.8128760000", \
-                    "0.0327987000, 0.0380835000, 0.0486678000, 0.0741008000, 0.1485800000, 0.3432870000, 0.8128860000", \
-                    "0.0558369000, 0.0638769000, 0.0792709000, 0.1075550000, 0.1664390000, 0.3440010000, 0.8130390000", \
-                    "0.0977861000, 0.1101080000, 0.1335520000, 0.1751990000, 0.2462640000, 0.3872720000, 0.8141070000", \
-                    "0.1754920000, 0.1947400000, 0.2313340000, 0.2951410000, 0.4001320000, 0.5722180000, 0.9136870000");
+                fall_transition ("del_1_8_8") {
+                    index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
+                    values("0.0154076000, 0.0199814000, 0.0295994000, 0.0501994000, 0.0939624000, 0.1877350000, 0.3872990000, 0.8128700000", \
+                    "0.0154165000, 0.0199936000, 0.0296110000, 0.0502111000, 0.0939688000, 0.1877370000, 0.3873000000, 0.8128710000", \
+                    "0.0176429000, 0.0214955000, 0.0300824000, 0.0502063000, 0.0939855000, 0.1877480000, 0.3873050000, 0.8128720000", \
+                    "0.0264642000, 0.0301959000, 0.0369566000, 0.0535109000, 0.0942045000, 0.1878050000, 0.3873320000, 0.8128780000", \
+                    "0.0410853000, 0.0461690000, 0.0554696000, 0.0712865000, 0.1040580000, 0.1889280000, 0.3874110000, 0.8129270000", \
+                    "0.0653853000, 0.0727222000, 0.0856954000, 0.1073810000, 0.1429970000, 0.2111610000, 0.3903080000, 0.8130170000", \
+                    "0.1060550000, 0.1167620000, 0.1354290000, 0.1664710000, 0.2156620000, 0.2926440000, 0.4372040000, 0.8183400000", \
+                    "0.1754920000, 0.1912730000, 0.2187010000, 0.2636290000, 0.3335680000, 0.4408130000, 0.6045580000, 0.9136870000");
                 }
                 related_pin : "A";
-                rise_transition ("del_1_7_7") {
-                    index_1("0.0100000000, 0.0231000000, 0.0531000000, 0.1220000000, 0.2820000000, 0.6510000000, 1.5000000000");
-                    index_2("0.0005000000, 0.0012100000, 0.0029200000, 0.0070700000, 0.0171000000, 0.0414000000, 0.1000000000");
-                    values("0.0329228000, 0.0449379000, 0.0739614000, 0.1444930000, 0.3150180000, 0.7281780000, 1.7245400000", \
-                    "0.0329270000, 0.0449482000, 0.0739608000, 0.1444970000, 0.3150190000, 0.7281790000, 1.7245400000", \
-                    "0.0348109000, 0.0455591000, 0.0740044000, 0.1445150000, 0.3150260000, 0.7281820000, 1.7245400000", \
-                    "0.0518252000, 0.0594798000, 0.0813711000, 0.1451590000, 0.3150710000, 0.7282010000, 1.7245400000", \
-                    "0.0834439000, 0.0963328000, 0.1208550000, 0.1702130000, 0.3187020000, 0.7282210000, 1.7245600000", \
-                    "0.1342690000, 0.1554400000, 0.1949350000, 0.2618940000, 0.3820560000, 0.7376730000, 1.7248700000", \
-                    "0.2151130000, 0.2476000000, 0.3114640000, 0.4216090000, 0.5921990000, 0.8852460000, 1.7449500000");
+                rise_transition ("del_1_8_8") {
+                    index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
+                    values("0.0329228000, 0.0425641000, 0.0629227000, 0.1065870000, 0.1994050000, 0.3983290000, 0.8216930000, 1.7245400000", \
+                    "0.0329237000, 0.0425684000, 0.0629293000, 0.1065890000, 0.1994070000, 0.3983290000, 0.8216930000, 1.7245400000", \
+                    "0.0332670000, 0.0425520000, 0.0629459000, 0.1066080000, 0.1994130000, 0.3983320000, 0.8216950000, 1.7245400000", \
+                    "0.0418505000, 0.0489294000, 0.0658058000, 0.1066460000, 0.1994240000, 0.3983320000, 0.8217040000, 1.7245400000", \
+                    "0.0633814000, 0.0714985000, 0.0854632000, 0.1181040000, 0.2011280000, 0.3984380000, 0.8217210000, 1.7245600000", \
+                    "0.0957950000, 0.1078160000, 0.1285450000, 0.1630770000, 0.2290430000, 0.4033140000, 0.8218880000, 1.7246100000", \
+                    "0.1434530000, 0.1619810000, 0.1938440000, 0.2452470000, 0.3229950000, 0.4637800000, 0.8325150000, 1.7246000000", \
+                    "0.2151130000, 0.2416310000, 0.2890560000, 0.3679160000, 0.4855140000, 0.6561440000, 0.9566250000, 1.7449500000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -10,9 +10,9 @@ Ours from `egret_sc__inv_1__tt_025C_1v80.lib` (RC-extracted layout, ngspice; del
 | Area (um^2) | 3.28 | 3.75 |
 | A capacitance (fF) | 2.34 | 2.30 |
 | A rise / fall capacitance (fF) | 2.34 / 2.34 | 2.39 / 2.21 |
-| Delay A to Y, Y rise / fall (ps) | 81.90 / 48.48 | 63.44 / 44.83 |
-| Y transition rise / fall (ps) | 83.40 / 36.27 | 51.76 / 30.61 |
-| Internal energy rise / fall (fJ) | 14.31 / -8.71 | 14.92 / -9.35 |
+| Delay A to Y, Y rise / fall (ps) | 81.99 / 48.44 | 63.44 / 44.83 |
+| Y transition rise / fall (ps) | 83.54 / 36.19 | 51.76 / 30.61 |
+| Internal energy rise / fall (fJ) | 14.33 / -8.69 | 14.92 / -9.35 |
 | Leakage, average (pW) | 115.43 | 5.33 |
 
 Written by egret/views/datasheet.py from the Liberty files; do not edit.
