@@ -15,7 +15,9 @@ from egret.char import check, corners as cc, libparse as lp
 INV = BY_NAME["egret_sc__inv_1"]
 OFF = (0.25, 0.015)          # ns, pF: mid-cell (in log) between index points 5-6 of both axes
 NEAR = (0.015, 0.0008)       # ns, pF: between index points 1-2, where delays are short
-FAULT = ("cell_fall", 3, 3)  # table and grid corner halved by the planted fault
+# The planted halving: the table corner below-left of OFF, so OFF's lookup sees it.
+FAULT = ("cell_fall", max(i for i, x in enumerate(cc.SLEWS) if x < OFF[0]),
+         max(j for j, x in enumerate(cc.LOADS) if x < OFF[1]))
 TT = cc.CORNERS[0].name      # the planted cases start from this committed file
 PAIRS = [(c, k.name) for c in CELLS for k in cc.CORNERS]
 
