@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from egret import kit, spec
+from egret.signoff import extract
 
 DECKS = Path(__file__).resolve().parent / "cases" / "bench"
 TOP = "egret_sc__inv_1"
@@ -24,12 +25,7 @@ WANT = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_po
 
 
 def ports(spice, top=TOP):
-    text = re.sub(r"\n\+", " ", Path(spice).read_text())
-    for line in text.splitlines():
-        f = line.split()
-        if len(f) > 1 and f[0].lower() == ".subckt" and f[1] == top:
-            return [p for p in f[2:] if "=" not in p]
-    raise ValueError(f"no subckt {top} in {spice}")
+    return extract.ports(spice, top)
 
 
 def corner_inc(c, spice, slew, load):
