@@ -2,19 +2,36 @@
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
+HOMELESS := $(CURDIR)/build/home
 
-.PHONY: lib test views venv clean
+# Nothing reads or writes $HOME: caches and tool settings live under build/home, and
+# build/bin (Debian-named tools, see tools/check_tools.sh) comes first on PATH.
+export PATH := $(CURDIR)/build/bin:$(PATH)
+export PYTHONNOUSERSITE := 1
+export MPLCONFIGDIR := $(HOMELESS)/matplotlib
+export KLAYOUT_HOME := $(HOMELESS)/klayout
+export XDG_CACHE_HOME := $(HOMELESS)/cache
+export XDG_CONFIG_HOME := $(HOMELESS)/config
+export XDG_STATE_HOME := $(HOMELESS)/state
+export XDG_DATA_HOME := $(HOMELESS)/share
+# pip runs `rustc --version` for its user agent, and rustup's rustc writes $HOME/.rustup.
+export RUSTUP_HOME := $(HOMELESS)/rustup
+
+.PHONY: lib test views venv tools clean
+tools:
+	@PYTHON=$(PYTHON) bash tools/check_tools.sh
+
 venv: $(VENV)/.ok
-$(VENV)/.ok: requirements.txt
+$(VENV)/.ok: requirements.txt | tools
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q --upgrade pip==23.2.1
-	$(VENV)/bin/pip install -q -r requirements.txt
+	$(VENV)/bin/pip install -q --no-cache-dir --upgrade pip==23.2.1
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
 	touch $@
 
-lib: venv
+lib: venv tools
 	$(PY) -m egret.build
 
-test: venv
+test: venv tools
 	@cat UNMET.md
 	$(PY) -m pytest -x -v -rP tests
 	@cat UNMET.md

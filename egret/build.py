@@ -17,10 +17,17 @@ def main(out=BUILD / "lib", gds=None):
     out = Path(out)
     gds = Path(gds) if gds else layout.build(BUILD / "gds")
     lef.build(gds, out)
+    say([c.name for c in CELLS], "LEF")
     char.build(gds, out, run=out.parent / f"{out.name}_char")
-    verilog.build(out)
-    datasheet.build(out)
+    say([p.stem for p in verilog.build(out)], "Verilog")
+    say([p.stem for p in datasheet.build(out)], "datasheet")
     return out
+
+
+def say(names, step):
+    """One progress line per cell and step, flushed: `make lib` runs for minutes."""
+    for name in names:
+        print(f"egret: {name} {step}", flush=True)
 
 
 def views(out):

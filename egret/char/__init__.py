@@ -32,9 +32,12 @@ def characterize(cell, spice, top=None, run=RUN):
 def cell_groups(cell, gds_dir, run=RUN):
     """{corner name: lines of the cell's Liberty group}."""
     if not cell.logic:
+        print(f"egret: {cell.name} Liberty (no timing)", flush=True)
         return {c.name: liberty.physical(cell) for c in cc.CORNERS}
+    print(f"egret: {cell.name} extraction (R+C)", flush=True)
     spice = extract.extract(Path(gds_dir) / f"{cell.name}.gds", cell.name,
                             Path(run) / "extract", cell)
+    print(f"egret: {cell.name} characterization, {len(cc.CORNERS)} corners", flush=True)
     return {k: liberty.logic(v) for k, v in characterize(cell, spice, run=run).items()}
 
 

@@ -15,5 +15,6 @@ def build(outdir):
     out = Path(outdir)
     out.mkdir(parents=True, exist_ok=True)
     for cell in CELLS:
+        print(f"egret: {cell.name} layout", flush=True)
         gds.write(design(cell), out / f"{cell.name}.gds")
     return out

@@ -3,6 +3,8 @@
 laygo2 0.6.9's own GDS export needs gdspy, writes geometry 1000x too large and
 drops instance transforms, so the project writes GDS here instead.
 """
+from datetime import datetime
+
 import gdstk
 
 from egret.tech import layers as L
@@ -15,6 +17,8 @@ LAYER = {
 }
 PIN = {"li1": (L.LI1_PIN, L.LI1_LABEL), "met1": (L.MET1_PIN, L.MET1_LABEL),
        "nwell": (L.NWELL_PIN, L.NWELL_LABEL), "pwell": (L.PWELL_PIN, L.SUB_LABEL)}
+# gdstk stamps the write time into every file; a fixed stamp makes two builds byte-identical.
+STAMP = datetime(2000, 1, 1)
 
 
 def _box(xy, off=(0, 0)):
@@ -47,7 +51,11 @@ def to_cell(dsn):
     return cell
 
 
-def write(dsn, path):
+def write(dsn, path, stamp=STAMP):
+    save(to_cell(dsn), path, stamp)
+
+
+def save(cell, path, stamp=STAMP):
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    lib.add(to_cell(dsn))
-    lib.write_gds(str(path))
+    lib.add(cell)
+    lib.write_gds(str(path), timestamp=stamp)
