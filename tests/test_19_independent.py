@@ -20,7 +20,7 @@ from egret.char import libparse as lp
 from egret.signoff import extract
 
 INV = BY_NAME[pb.TOP]
-# ns, pF: between the 2nd and 3rd index of both axes of the 7x7 tables (checked below).
+# ns, pF: between the 2nd and 3rd index of both axes of the tables (checked below).
 POINT = (0.035, 0.002)
 LIMIT = 0.10
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
