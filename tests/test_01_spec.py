@@ -11,9 +11,10 @@ from types import SimpleNamespace
 
 import pytest
 
+import libheader
+
 from egret import cells as lib
 from egret import kit, spec
-from egret.char import libparse
 from egret.layout import inv
 from egret.signoff import block
 from egret.tech import row
@@ -52,44 +53,8 @@ def liberty_path(cell, corner):
     return cell.dir / f"{cell.name}__{corner}.lib"
 
 
-def liberty_read(path):
-    """The header facts of one Liberty file, and its file name's corner."""
-    g = libparse.read(path)
-    oc = g.one("operating_conditions")
-    inputs = {f"{c.args[0]}/{p.args[0]}": float(p.attrs.get("max_transition", "nan"))
-              for c in g.find("cell") for p in c.find("pin") if p.attrs.get("direction") == "input"}
-    return {
-        "file corner": Path(path).stem.split("__")[-1],
-        "library": g.args[0],
-        "nom_voltage": float(g.attrs["nom_voltage"]),
-        "nom_temperature": float(g.attrs["nom_temperature"]),
-        "default_operating_conditions": g.attrs["default_operating_conditions"],
-        "operating_conditions": (oc.args[0], float(oc.attrs["voltage"]), float(oc.attrs["temperature"])),
-        "voltage_map": {a[0]: float(a[1]) for k, a in g.complex if k == "voltage_map"},
-        "default_max_transition": float(g.attrs["default_max_transition"]),
-        "input max_transition": inputs,
-    }
-
-
-def liberty_want(cell, corner):
-    c = spec.corners()[corner]
-    vdd, temp = float(c["vdd"]), float(c["temp"])
-    mt = float(spec.load()["liberty"]["max_transition"])
-    return {
-        "file corner": corner,
-        "library": f"{cell.name}__{corner}",
-        "nom_voltage": vdd,
-        "nom_temperature": temp,
-        "default_operating_conditions": corner,
-        "operating_conditions": (corner, vdd, temp),
-        "voltage_map": {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0},
-        "default_max_transition": mt,
-        "input max_transition": {f"{cell.name}/{p}": mt for p in cell.inputs},
-    }
-
-
 def liberty_problems(path, cell, corner):
-    return diff(liberty_read(path), liberty_want(cell, corner))
+    return diff(libheader.read(path), libheader.want(cell, corner))
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+import libheader
 import libplant as plant
 import plainbench as pb
 from egret import spec
@@ -96,27 +97,6 @@ def figures(lib):
     return vals, arcs
 
 
-def header(lib, corner):
-    """[(attribute, Liberty, spec)] where the header does not state spec.yaml's corner."""
-    c = spec.corners()[corner]
-    oc = lib.one("operating_conditions", corner) if lib.find("operating_conditions", corner) \
-        else None
-    vmap = {a[0]: float(a[1]) for k, a in lib.complex if k == "voltage_map"}
-    got = {"nom_temperature": lib.attrs.get("nom_temperature"),
-           "temperature": oc and oc.attrs.get("temperature"),
-           "nom_voltage": lib.attrs.get("nom_voltage"),
-           "voltage": oc and oc.attrs.get("voltage"),
-           "VPWR": vmap.get("VPWR"), "VPB": vmap.get("VPB")}
-    want = {"nom_temperature": c["temp"], "temperature": c["temp"], "nom_voltage": c["vdd"],
-            "voltage": c["vdd"], "VPWR": c["vdd"], "VPB": c["vdd"]}
-    bad = [(k, got[k], want[k]) for k in want
-           if got[k] is None or abs(float(got[k]) - float(want[k])) > 1e-9]
-    if lib.attrs.get("default_operating_conditions") != corner:
-        bad.append(("default_operating_conditions",
-                    lib.attrs.get("default_operating_conditions"), corner))
-    return bad
-
-
 # -- the check --------------------------------------------------------------------------
 
 def deck_value(meas, entry):
@@ -134,9 +114,7 @@ def rows(path, meas):
 def misses(path, corner, meas):
     """Every disagreement of the Liberty `path` with the decks at `corner` (empty: pass)."""
     lib = lp.read(path)
-    bad = [("header", k, a, b) for k, a, b in header(lib, corner)]
-    if not Path(path).name.endswith(f"__{corner}.lib"):
-        bad.append(("file name", Path(path).name, corner, None))
+    bad = [("header", k, a, b) for k, a, b in libheader.problems(path, INV, corner)]
     found = rows(path, meas)
     for e, w, v, d in found:
         if abs(v - d) > LIMIT * abs(d):
@@ -252,4 +230,5 @@ def test_wrong_header_corner_fails(deck, work, corner, attr):
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(text)
         bad = misses(p, corner, deck[corner])
-        assert [b[:2] for b in bad] == [("header", attr)]
+        fact = {"temperature": "operating_conditions", "voltage": "operating_conditions"}
+        assert [b[:2] for b in bad] == [("header", fact.get(attr, attr))]
