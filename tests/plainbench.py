@@ -24,10 +24,6 @@ WANT = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_po
         "cf_y0", "cf_y1", "cr_y1", "cr_y2")
 
 
-def ports(spice, top=TOP):
-    return extract.ports(spice, top)
-
-
 def corner_inc(c, spice, slew, load):
     """The include every deck reads: corner `c` (spec.yaml) at (slew ns, load pF)."""
     return "\n".join([
@@ -66,7 +62,7 @@ def run_corner(name, c, spice, slew, load, rundir):
 
 def run(spice, slew, load, rundir, corners=None):
     """{corner: {measure: SI value}} of every spec.yaml corner at (slew ns, load pF)."""
-    got = ports(spice)
+    got = extract.ports(spice, TOP)
     if got != PORTS:
         raise ValueError(f"{TOP} ports {got}, the decks bind {PORTS}")
     corners = corners or spec.corners()

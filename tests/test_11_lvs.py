@@ -12,7 +12,7 @@ import pytest
 
 from egret import kit
 from egret.cells import BY_NAME, TAP
-from egret.signoff import compose, faults, lvs
+from egret.signoff import compose, extract, faults, lvs
 from egret.tech import layers as L
 
 INV = BY_NAME[compose.INV]
@@ -67,7 +67,7 @@ def test_inv_1(gds_dir, work):
 
 def test_tap_1_ports(gds_dir, work):
     spice = lvs.extract(gds_dir / f"{TAP.name}.gds", TAP.name, work / "tap")
-    assert sorted(lvs.ports(spice, TAP.name)) == sorted(lvs.ports(TAP.path(".cdl"), TAP.name))
+    assert sorted(extract.ports(spice, TAP.name)) == sorted(extract.ports(TAP.path(".cdl"), TAP.name))
 
 
 def test_tap_1_in_row(gds_dir, work, ref):

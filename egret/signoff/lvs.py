@@ -70,16 +70,6 @@ def lvs(gds, top, cdl, workdir, ref=None):
     return Result(match, spice, rpt)
 
 
-def ports(netlist, name):
-    """Port names of subcircuit `name` in a SPICE/CDL file (continuation lines joined)."""
-    text = Path(netlist).read_text().replace("\n+", " ")
-    for line in text.splitlines():
-        w = line.split()
-        if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == name:
-            return [x for x in w[2:] if "=" not in x]
-    raise KeyError(f"{netlist}: no .subckt {name}")
-
-
 def reference(out, top, pins, instances, cdls):
     """A reference netlist: the cells' CDLs and a top cell of `instances` (nets, cell) pairs."""
     body = [Path(c).read_text() for c in cdls]
