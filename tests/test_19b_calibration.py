@@ -62,19 +62,12 @@ def ours(hd_files, work):
     arc = arcs(HD)[0]
     vecs = [bench.Vector(arc, s, l) for s, l in POINTS]
     res = bench.simulate(HD, spice, HD.name, CORNER, vecs, work / "run")
-    leak = tables._leakage(HD, CORNER, res)
-    first, second = ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
-    out = {}
-    for k, v in enumerate(vecs):
-        for tag, edge, rising in ((1, first, True), (2, second, False)):
-            lk = tables._leak_of(leak, tables._state_after(arc, rising, HD))
-            d, t, e = tables._edge(res, k, tag, v, CORNER.vdd, lk)
-            p = (v.slew, v.load)
-            out.update({(f"cell_{edge}", p): d, (f"{edge}_transition", p): t,
-                        (f"{edge}_power", p): e})
-    r, f = -res[("R", 0, "q1")] / CORNER.vdd * 1e12, res[("R", 0, "q2")] / CORNER.vdd * 1e12
+    figs = tables.figures(HD, CORNER, res, vecs)
+    out = {(e, (v.slew, v.load)): f[e] for v, f in zip(vecs, figs) for e in TABLES}
+    r, f = figs[0]["rise_capacitance"], figs[0]["fall_capacitance"]
     out.update({("rise_capacitance", None): r, ("fall_capacitance", None): f,
                 ("capacitance", None): (r + f) / 2})
+    leak = tables.leakage(HD, CORNER, res)
     return out, arc, {when(st): p for st, p in leak}
 
 

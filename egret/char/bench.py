@@ -13,7 +13,7 @@ from pathlib import Path
 
 from egret import kit
 from egret.char import corners as cc
-from egret.char.logic import states
+from egret.char.logic import edges, states
 from egret.signoff.extract import ports
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -104,8 +104,7 @@ def vector_cmds(k, v, corner):
     t2 = T1 + tw
     stop = t2 + tw
     step = max(min(v.ramp / STEP_PER_RAMP, tw / 200), STEP_MIN)
-    first = "fall" if arc.sense == "negative_unate" else "rise"
-    second = "rise" if first == "fall" else "fall"
+    first, second = edges(arc)
     return (_set(st, vdd, toggle=arc.pin) +
             [f"alterparam sl={v.slew * 1e-9:.6e}", f"alterparam cl={v.load * 1e-12:.6e}",
              f"alterparam tw={tw:.6e}", "reset", f"tran {step:.4e} {stop:.6e}"] +

@@ -5,7 +5,7 @@ Every limit is inclusive: a difference equal to it passes (see within)."""
 from pathlib import Path
 
 from egret.char import bench, libparse as lp
-from egret.char.logic import arcs
+from egret.char.logic import arcs, edges
 
 REL = 0.01          # every figure of a regeneration
 TIME_ABS = 0.5e-3   # ns: times may instead differ by 0.5 ps
@@ -72,11 +72,6 @@ def compare(ref, new):
         else:
             bad += _args(k, x, y)
     return bad
-
-
-def edges(arc):
-    """Output edge on the input's rising (1) and falling (2) ramp."""
-    return ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
 
 
 def simulate_point(cell, spice, corner, slew, load, run):

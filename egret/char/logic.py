@@ -81,6 +81,11 @@ class Arc:
     sense: str        # positive_unate / negative_unate
 
 
+def edges(arc):
+    """Output edge on the input's rising and on its falling ramp."""
+    return ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
+
+
 def arcs(cell):
     """One sensitized arc per (input, output): the first side state that lets it through."""
     found = []

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 
 from egret.char import corners as cc
 from egret.char.bench import Vector
-from egret.char.logic import arcs, states, when
+from egret.char.logic import arcs, edges, states, when
 
 
 @dataclass
@@ -36,7 +36,7 @@ def vectors(cell):
     return [Vector(a, s, l) for a in arcs(cell) for s in cc.SLEWS for l in cc.LOADS]
 
 
-def _leakage(cell, corner, res):
+def leakage(cell, corner, res):
     out = []
     for k, st in enumerate(states(cell.inputs)):
         out.append((st, -corner.vdd * res[("L", k, "ip")] * 1e9))
@@ -61,27 +61,39 @@ def _edge(res, k, tag, v, vdd, leak_nw):
     return res[("R", k, f"d{tag}")] * 1e9, res[("R", k, f"t{tag}")] * 1e9, e * 1e12
 
 
-def collect(cell, corner, res):
-    vdd = corner.vdd
-    leak = _leakage(cell, corner, res)
-    vecs = vectors(cell)
-    data, caps = [], {}
-    n = len(cc.SLEWS) * len(cc.LOADS)
-    for a_i, arc in enumerate(arcs(cell)):
-        first = "fall" if arc.sense == "negative_unate" else "rise"
-        second = "rise" if first == "fall" else "fall"
-        ad = ArcData(arc)
-        for tag, edge, rising in ((1, first, True), (2, second, False)):
-            lk = _leak_of(leak, _state_after(arc, rising, cell))
-            rows = [[_edge(res, a_i * n + i * len(cc.LOADS) + j, tag,
-                           vecs[a_i * n + i * len(cc.LOADS) + j], vdd, lk)
-                     for j in range(len(cc.LOADS))] for i in range(len(cc.SLEWS))]
-            for m, name in enumerate((f"cell_{edge}", f"{edge}_transition", f"{edge}_power")):
-                ad.tables[name] = [[r[m] for r in row] for row in rows]
-        data.append(ad)
-        if arc.pin not in caps:
-            k = a_i * n
-            caps[arc.pin] = (-res[("R", k, "q1")] / vdd * 1e12, res[("R", k, "q2")] / vdd * 1e12)
-    leakage = [(when(st), p) for st, p in leak]
-    return CellData(cell, corner, data, caps, leakage)
+def figures(cell, corner, res, vecs):
+    """[{entry: value}] per vector of `vecs` (as simulated): cell_<edge>, <edge>_transition,
+    <edge>_power for both output edges of the vector's arc, and the input's
+    rise_/fall_capacitance."""
+    vdd, leak = corner.vdd, leakage(cell, corner, res)
+    out = []
+    for k, v in enumerate(vecs):
+        f = {}
+        for tag, edge, rising in zip((1, 2), edges(v.arc), (True, False)):
+            lk = _leak_of(leak, _state_after(v.arc, rising, cell))
+            d, t, e = _edge(res, k, tag, v, vdd, lk)
+            f.update({f"cell_{edge}": d, f"{edge}_transition": t, f"{edge}_power": e})
+        f["rise_capacitance"] = -res[("R", k, "q1")] / vdd * 1e12
+        f["fall_capacitance"] = res[("R", k, "q2")] / vdd * 1e12
+        out.append(f)
+    return out
 
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+          "fall_power")
+
+
+def collect(cell, corner, res):
+    vecs = vectors(cell)
+    figs = figures(cell, corner, res, vecs)
+    n, m = len(cc.SLEWS), len(cc.LOADS)
+    data, caps = [], {}
+    for a_i, arc in enumerate(arcs(cell)):
+        grid = figs[a_i * n * m:(a_i + 1) * n * m]
+        ad = ArcData(arc, {name: [[grid[i * m + j][name] for j in range(m)] for i in range(n)]
+                           for name in TABLES})
+        data.append(ad)
+        # the pin's first vector (smallest slew and load) gives its capacitance
+        caps.setdefault(arc.pin, (grid[0]["rise_capacitance"], grid[0]["fall_capacitance"]))
+    leak = [(when(st), p) for st, p in leakage(cell, corner, res)]
+    return CellData(cell, corner, data, caps, leak)
