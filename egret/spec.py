@@ -17,8 +17,3 @@ def load(path=PATH):
 def corners():
     return load()["corners"]
 
-
-def rc_file(rc):
-    """Path of the kit's OpenRCX rules for RC corner `rc` (nom, min, max)."""
-    from egret import kit
-    return kit.root() / load()["rc"][rc]

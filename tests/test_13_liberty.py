@@ -8,6 +8,8 @@ import subprocess
 
 import pytest
 
+import libplant as plant
+
 from egret import char
 from egret.cells import BY_NAME, CELLS, TAP
 from egret.char import check, corners as cc, libparse as lp
@@ -41,18 +43,11 @@ def offsim(fresh, work):
 
 
 def set_value(text, kind, i, j, v):
-    """`text` with value [i][j] of the first `kind` table (or simple attribute) set to v."""
+    """`text` with value [i][j] of the first `kind` table, or the simple attribute `kind`
+    (its one number is [0][0]), set to v."""
     if kind.endswith(("_rise", "_fall", "_transition", "_power")):
-        start = text.index("values(", text.index(f"{kind} ("))
-        end = text.index(");", start)
-        rows = re.findall(r'"([^"]*)"', text[start:end])
-        cells = rows[i].split(", ")
-        cells[j] = f"{v:.10f}"
-        new = text[start:end].replace(f'"{rows[i]}"', f'"{", ".join(cells)}"', 1)
-        return text[:start] + new + text[end:]
-    out, n = re.subn(rf"({kind} : )[-\d.]+;", rf"\g<1>{v:.10f};", text, count=1)
-    assert n == 1
-    return out
+        return plant.set_value(text, kind, i, j, v)
+    return plant.set_attr(text, kind, f"{v:.10f}")
 
 
 def planted(work, name, text):
