@@ -15,6 +15,7 @@ class Cell:
     inputs: tuple = ()
     outputs: tuple = ()
     function: dict = field(default_factory=dict)   # output -> Liberty boolean
+    three_state: dict = field(default_factory=dict)  # output -> Liberty boolean, true = Z
     kind: str = "CORE"                               # LEF CLASS
     hd_peer: str = ""                                # nearest sky130_fd_sc_hd cell
 
@@ -33,6 +34,10 @@ class Cell:
 CELLS = [
     Cell(PREFIX + "inv_1", "inv", 3, ("A",), ("Y",), {"Y": "!A"},
          hd_peer="sky130_fd_sc_hd__inv_1"),
+    Cell(PREFIX + "mux2_1", "mux2", 9, ("A0", "A1", "S"), ("X",), {"X": "(A0&!S) | (A1&S)"},
+         hd_peer="sky130_fd_sc_hd__mux2_1"),
+    Cell(PREFIX + "einvp_1", "einvp", 6, ("A", "TE"), ("Z",), {"Z": "!A"}, {"Z": "!TE"},
+         hd_peer="sky130_fd_sc_hd__einvp_1"),
     Cell(PREFIX + "tap_1", "tap", 2, kind="CORE WELLTAP",
          hd_peer="sky130_fd_sc_hd__tapvpwrvgnd_1"),
 ]

@@ -11,6 +11,7 @@ from laygo2.object.template import UserDefinedTemplate
 from egret.tech import row, rules as r
 
 UNIT = 1000
+GRID = 0.005              # um, the kit's manufacturing grid
 
 
 def nm(um):
@@ -27,7 +28,12 @@ def load_grids():
         name="li1_pin",
         vgrid=OneDimGrid(name="pin_x", scope=[0, nm(row.GRID_X[1])], elements=[nm(row.GRID_X[0])]),
         hgrid=OneDimGrid(name="pin_y", scope=[0, nm(row.GRID_Y[1])], elements=[nm(row.GRID_Y[0])]))
-    return {"site": site, "li1_pin": pin}
+    # poly lines of the row generator: any x on the manufacturing grid
+    poly = PlacementGrid(
+        name="poly",
+        vgrid=OneDimGrid(name="poly_x", scope=[0, nm(GRID)], elements=[0]),
+        hgrid=OneDimGrid(name="poly_y", scope=[0, nm(row.HEIGHT)], elements=[0]))
+    return {"site": site, "li1_pin": pin, "poly": poly}
 
 
 def _rect(layer, x0, y0, x1, y1, net=None):
@@ -43,11 +49,23 @@ def contacts(y0, y1):
     return [round(first + k * (r.LICON + r.LICON_SPACE), 3) for k in range(n)]
 
 
+def _gate_shapes(p):
+    """The channel of one device in a shared strip: diffusion under its gate, origin at the
+    gate's left edge (the row generator draws the strip, its licons and the poly line)."""
+    y0, y1 = p["y"], p["y"] + p["w"]
+    return {"diff": _rect("diff", 0, y0, r.POLY_WIDTH, y1),
+            "S": _rect("diff", -r.LICON_GATE_SPACE, y0, 0, y1),
+            "D": _rect("diff", r.POLY_WIDTH, y0, r.POLY_WIDTH + r.LICON_GATE_SPACE, y1)}
+
+
 def _mos_shapes(p):
     """One gate with contacted source (left) and drain (right); origin at the source licon's left edge.
 
-    p: w (um), gate_y0 / gate_y1 (um, poly span, absolute in the cell).
+    p: w (um), gate_y0 / gate_y1 (um, poly span, absolute in the cell); with `gate`, only
+    the channel (_gate_shapes).
     """
+    if p.get("gate"):
+        return {"diff": _gate_shapes(p)["diff"]}
     lc, g = r.LICON, r.POLY_WIDTH
     gx0 = lc + r.LICON_GATE_SPACE
     dx0 = gx0 + g + r.LICON_GATE_SPACE
@@ -63,6 +81,9 @@ def _mos_shapes(p):
 
 
 def _mos_pins(p):
+    if p.get("gate"):
+        e = _gate_shapes(p)
+        return {"S": e["S"], "G": e["diff"], "D": e["D"]}
     e = _mos_shapes(p)
     return {"S": e["cs0"], "G": e["gate"], "D": e["cd0"]}
 
