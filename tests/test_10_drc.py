@@ -1,18 +1,22 @@
-"""Magic DRC (drc(full)) and the kit's KLayout deck: zero errors on a cell between taps and on
-a flipped-row array.  Just past a limit, in both decks: inv_1 with a legal-sized island one grid
-step closer than a spacing rule to a shape of its layer (li.3, and poly.2 in the front end)
-fails that rule and no other; the same island at exactly the rule's spacing is clean."""
+"""Magic DRC (drc(full)) and the kit's KLayout deck: zero errors on every logic cell between
+taps and on a flipped-row array of every cell (compose.ROW).  Just past a limit, in both decks:
+each logic cell with a legal-sized island one grid step closer than a spacing rule to a shape
+of its layer (li.3, and poly.2 in the front end) fails that rule and no other; the same island
+at exactly the rule's spacing is clean."""
+import os
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from egret.cells import TAP
+from egret.cells import CELLS, TAP
 from egret.signoff import compose, faults, klayout_drc, magic_drc
 from egret.tech import layers as L
 from egret.tech import rules as r
 
-INV = compose.INV
+LOGIC = [c.name for c in CELLS if c.logic]
 TOOLS = {"magic": magic_drc.drc, "klayout": klayout_drc.drc}
+JOBS = min(4, os.cpu_count() or 1)     # DRC processes at a time (each one thread)
 STEP = faults.GRID
 # rule -> layer, spacing, island width, other layers kept clear (the island makes no other error)
 RULES = {
@@ -20,7 +24,8 @@ RULES = {
     "poly.2": (L.POLY, r.POLY_SPACE, r.POLY_WIDTH,
                ((L.DIFF, r.POLY_DIFF_SPACE), (L.TAP, r.POLY_DIFF_SPACE), (L.LICON, r.LICON_GATE_SPACE))),
 }
-CASES = [(rule, side) for rule in RULES for side in ("inside", "past")]
+CASES = [(cell, rule, side) for cell in LOGIC for rule in RULES for side in ("inside", "past")]
+LAYOUTS = [f"sandwich_{c}" for c in LOGIC] + ["array"]
 
 
 def _found(r):
@@ -32,44 +37,56 @@ def _rule(tool, text):
     return text if tool == "klayout" else text.rsplit("(", 1)[-1].rstrip(")")
 
 
+def _run(jobs):
+    """{key: (tool, gds, top, workdir)} -> {key: result}, JOBS runs at a time (each its own
+    process and folder)."""
+    with ThreadPoolExecutor(JOBS) as pool:
+        futures = {k: pool.submit(TOOLS[t], g, top, d) for k, (t, g, top, d) in jobs.items()}
+    return {k: f.result() for k, f in futures.items()}
+
+
 @pytest.fixture(scope="module")
-def layouts(gds_dir, work):
-    return {"sandwich": (compose.sandwich(INV, gds_dir, work / "sandwich.gds"), f"sandwich_{INV}"),
-            "array": (compose.array(gds_dir, work / "array.gds"), "array")}
+def clean(gds_dir, work):
+    """(tool, layout) -> result, for every logic cell between taps and the array."""
+    layouts = {f"sandwich_{c}": compose.sandwich(c, gds_dir, work / f"sandwich_{c}.gds")
+               for c in LOGIC}
+    layouts["array"] = compose.array(gds_dir, work / "array.gds", compose.ROW)
+    return _run({(t, top): (t, gds, top, work / t) for top, gds in layouts.items() for t in TOOLS})
 
 
 @pytest.fixture(scope="module")
 def planted(gds_dir, work):
-    """(rule, side) -> tap | inv_1 with an island at the rule's spacing (inside) or one grid
-    step under it (past) | tap."""
-    out = {}
-    for rule, side in CASES:
+    """(tool, cell, rule, side) -> (result, gap) of tap | cell with an island at the rule's
+    spacing (inside) or one grid step under it (past) | tap."""
+    jobs, gaps = {}, {}
+    for cell, rule, side in CASES:
         layer, space, width, keep = RULES[rule]
         gap = round(space - (STEP if side == "past" else 0), 3)
-        d = work / f"{rule}_{side}"
+        d = work / f"{cell}_{rule}_{side}"
         d.mkdir(exist_ok=True)
         shutil.copy(gds_dir / f"{TAP.name}.gds", d)
-        faults.spacing(gds_dir / f"{INV}.gds", INV, d / f"{INV}.gds", layer=layer, space=space,
+        faults.spacing(gds_dir / f"{cell}.gds", cell, d / f"{cell}.gds", layer=layer, space=space,
                        width=width, gap=gap, keep=keep)
-        out[rule, side] = compose.sandwich(INV, d, d / "sandwich.gds"), f"sandwich_{INV}", gap
-    return out
+        gds = compose.sandwich(cell, d, d / "sandwich.gds")
+        for t in TOOLS:
+            jobs[t, cell, rule, side] = t, gds, f"sandwich_{cell}", d / t
+            gaps[t, cell, rule, side] = gap
+    return {k: (res, gaps[k]) for k, res in _run(jobs).items()}
 
 
-@pytest.mark.parametrize("layout", ["sandwich", "array"])
+@pytest.mark.parametrize("layout", LAYOUTS)
 @pytest.mark.parametrize("tool", list(TOOLS))
-def test_clean(tool, layout, layouts, work):
-    gds, top = layouts[layout]
-    r = TOOLS[tool](gds, top, work / tool)
+def test_clean(tool, layout, clean):
+    r = clean[tool, layout]
     assert r.count == 0, f"{tool} on {layout}: {r.count} errors {_found(r)}"
 
 
-@pytest.mark.parametrize("rule,side", CASES)
+@pytest.mark.parametrize("cell,rule,side", CASES)
 @pytest.mark.parametrize("tool", list(TOOLS))
-def test_spacing_limit(tool, rule, side, planted, work):
-    gds, top, gap = planted[rule, side]
-    r = TOOLS[tool](gds, top, work / f"{rule}_{side}" / tool)
+def test_spacing_limit(tool, cell, rule, side, planted):
+    r, gap = planted[tool, cell, rule, side]
     found = _found(r)
-    print(f"{tool} {rule} gap {gap}: {r.count} errors {found}")
+    print(f"{tool} {cell} {rule} gap {gap}: {r.count} errors {found}")
     if side == "inside":
         assert r.count == 0, f"{tool}: island at {gap} (= {rule}) flagged: {found}"
     else:

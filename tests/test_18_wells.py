@@ -4,20 +4,20 @@ row.well_edge), so a moved edge fails at the cell, not only in the block's DRC.
 Logic cells and fills: nsdm from -IMP_BAND to WELL_EDGE, psdm and n-well from WELL_EDGE to
 HEIGHT + IMP_BAND, each one rectangle across the full width.  tap_1 (egret/layout/tap.py): the
 same n-well; nsdm and psdm bands +-IMP_BAND about their rails, and implant islands between them
-that stop IMP_SPACE short of WELL_EDGE.  Planted: edges moved by 0.1 um and by one grid step, up
-and down, must fail; the same cell passed through the planting with no move must pass."""
+that stop IMP_SPACE short of WELL_EDGE.  Planted, in every cell: each of those edges moved by
+0.1 um and by one grid step, up and down, must fail; the same cell passed through the planting
+with no move must pass."""
 import gdstk
 import pytest
 
 from egret import spec
 from egret.cells import BY_NAME, CELLS, TAP
-from egret.signoff import compose, faults
+from egret.signoff import faults
 from egret.tech import layers as L
 from egret.tech import row
 from egret.tech import rules as r
 
 LAYERS = {"nwell": L.NWELL, "nsdm": L.NSDM, "psdm": L.PSDM}
-INV = BY_NAME[compose.INV]
 STEP = faults.GRID
 
 
@@ -66,9 +66,9 @@ def test_one_edge(name, gds_dir):
 
 
 # (cell, layer, which edge, moves): every horizontal edge of the layer at that height moves
-EDGES = [(INV, "nwell", row.WELL_EDGE), (INV, "nsdm", row.WELL_EDGE), (INV, "psdm", row.WELL_EDGE),
-         (TAP, "nwell", row.WELL_EDGE), (TAP, "psdm", row.WELL_EDGE - r.IMP_SPACE),
-         (TAP, "nsdm", row.WELL_EDGE + r.IMP_SPACE)]
+EDGES = [(c, k, row.WELL_EDGE) for c in CELLS if c != TAP for k in LAYERS] + \
+    [(TAP, "nwell", row.WELL_EDGE), (TAP, "psdm", row.WELL_EDGE - r.IMP_SPACE),
+     (TAP, "nsdm", row.WELL_EDGE + r.IMP_SPACE)]
 PLANTS = [(c, k, y, dy) for c, k, y in EDGES for dy in (0.1, STEP, -STEP)]
 
 
@@ -82,7 +82,7 @@ def test_planted_edge(cell, layer, y, dy, gds_dir, work):
     assert bad, f"{layer} edge moved {dy:+} um in {cell.name} passed"
 
 
-@pytest.mark.parametrize("cell", [INV, TAP], ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
 def test_planted_untouched(cell, gds_dir, work):
     """The planting itself (read, flatten, write) leaves a good cell good."""
     out = faults.move_edge(gds_dir / f"{cell.name}.gds", cell.name, work / f"{cell.name}_0.gds",

@@ -7,9 +7,12 @@ from egret import cells
 from egret.tech import layers as L
 from egret.tech import row
 
-INV = cells.PREFIX + "inv_1"
+INV, MUX2, EINVP = (cells.PREFIX + n for n in ("inv_1", "mux2_1", "einvp_1"))
 FILL1, FILL2 = (cells.PREFIX + f"fill_{n}" for n in (1, 2))
-ROW = (cells.TAP.name, INV, INV, FILL1, cells.TAP.name, INV, FILL2, INV, cells.TAP.name)
+TAP = cells.TAP.name
+# Every cell beside every other and beside taps and fills, each logic cell twice running.
+ROW = (TAP, INV, INV, FILL1, TAP, MUX2, EINVP, INV, MUX2, MUX2, FILL2, EINVP, EINVP, TAP,
+       INV, FILL1, MUX2, FILL2, EINVP, TAP)
 
 
 def width(cell):
@@ -58,7 +61,7 @@ def _write(lib, top, out):
     return out
 
 
-def sandwich(name, gds_dir, out, tap=cells.TAP.name, height=row.HEIGHT):
+def sandwich(name, gds_dir, out, tap=TAP, height=row.HEIGHT):
     """tap | cell | tap abutted in one row; top cell `sandwich_<name>`."""
     lib, seen = gdstk.Library(), {}
     top = gdstk.Cell(f"sandwich_{name}")

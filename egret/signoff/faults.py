@@ -112,12 +112,14 @@ def spacing(gds, top, out, layer=L.LI1, space=r.LI1_SPACE, width=r.LI1_WIDTH, ga
     raise RuntimeError(f"no room for a spacing fault in {top}")
 
 
-def cut_contact(gds, top, out, on=(L.POLY,), off=(L.DIFF, L.TAP), every=False):
-    """Remove the licon(s) standing on all layers `on` and none of `off`.
+def cut_contact(gds, top, out, on=(L.POLY,), off=(L.DIFF, L.TAP), every=False, at=None):
+    """Remove the licon(s) standing on all layers `on` and none of `off`; with `at` (x, y),
+    only the one covering that point.
 
     Default: the gate's poly contact, so the input pin loses its gate."""
     lib, cell = _read(gds, top)
     hit = [p for p in cell.polygons if (p.layer, p.datatype) == L.LICON
+           and (at is None or p.contain(at))
            and all(gdstk.boolean(p, _on(cell, x), "and") for x in on)
            and not any(gdstk.boolean(p, _on(cell, x), "and") for x in off)]
     if not hit:
@@ -159,4 +161,35 @@ def move_edge(gds, top, out, layer, y, dy):
             hit += 1
     if not hit:
         raise RuntimeError(f"no {layer} edge at y={y} in {top}")
+    return _write(lib, cell, out)
+
+
+def swap_labels(gds, top, out, a, b):
+    """Exchange the text of the labels `a` and `b`; every shape stays (the pins trade names)."""
+    lib, cell = _read(gds, top)
+    hit = {a: [], b: []}
+    for t in cell.labels:
+        if t.text in hit:
+            hit[t.text].append(t)
+    missing = [n for n, ts in hit.items() if not ts]
+    if missing:
+        raise RuntimeError(f"no label {missing} in {top}")
+    for t in hit[a]:
+        t.text = b
+    for t in hit[b]:
+        t.text = a
+    return _write(lib, cell, out)
+
+
+def cut(gds, top, out, layer, box):
+    """Remove `box` ((x0, y0), (x1, y1)) from every shape of `layer`, splitting what crosses it."""
+    lib, cell = _read(gds, top)
+    hole = gdstk.rectangle(*box)
+    hit = [p for p in cell.polygons if (p.layer, p.datatype) == tuple(layer)
+           and gdstk.boolean(p, hole, "and")]
+    if not hit:
+        raise RuntimeError(f"nothing of {layer} in {box} in {top}")
+    for p in hit:
+        cell.remove(p)
+        cell.add(*gdstk.boolean(p, hole, "not", layer=layer[0], datatype=layer[1]))
     return _write(lib, cell, out)
