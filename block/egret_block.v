@@ -1,9 +1,15 @@
-// Test block for the egret inverter-only library: four delay lines and a fan-out tree.
-// synth.tcl maps it without logic optimisation, which would fold each double inversion;
-// taps of odd and even stages become outputs so both edges are timed.
+// Test block for the egret library: four delay lines and a fan-out tree of inverters, and
+// four muxes whose outputs drive a tri-state bus.  synth.tcl maps it without logic
+// optimisation, which would fold each double inversion; taps of odd and even stages
+// become outputs so both edges are timed.
 module egret_block (
     input  wire [3:0] a,
     input  wire       f,
+    input  wire [3:0] b,       // mux data, selected while s = 0
+    input  wire [3:0] c,       // mux data, selected while s = 1
+    input  wire       s,
+    input  wire       oe,
+    output wire [3:0] bus,     // (s ? c : b) while oe = 1, high impedance while oe = 0
     output wire [3:0] odd,     // a[i] inverted 11 times
     output wire [3:0] even,    // a[i] inverted 10 times
     output wire [3:0] mid,     // a[i] inverted 5 times
@@ -31,4 +37,8 @@ module egret_block (
     assign t2 = {~t1, ~t1};
     assign t3 = {~t2[1], ~t2[1], ~t2[0], ~t2[0]};
     assign fan = t3;
+
+    wire [3:0] m;
+    assign m = s ? c : b;
+    assign bus = oe ? m : 4'bz;
 endmodule

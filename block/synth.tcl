@@ -1,4 +1,4 @@
-# Yosys: egret_block onto egret_sc__inv_1.  Inputs from the environment:
+# Yosys: egret_block onto the library's inv_1, mux2_1 and einvp_1.  Inputs from the environment:
 #   EGRET_LIB (Liberty), EGRET_OUT (netlist path), EGRET_SRC (block dir).
 yosys -import
 set src $::env(EGRET_SRC)
@@ -8,10 +8,12 @@ hierarchy -check -top egret_block
 # No opt_expr/abc: they fold every double inversion (keep on wires does not stop
 # them), and the block exists to be a structure of inverters.
 yosys proc -noopt
+# `oe ? v : 'z` becomes a tri-state buffer, $_TBUF_ after techmap.
+tribuf
 flatten
 opt_clean
 techmap
-techmap -map $src/map_inv.v
+techmap -map $src/map_cells.v
 # Hidden, bit-split internal nets vanish into the port names: no `assign` left for
 # OpenROAD to read.
 yosys rename -hide w:* i:* %d o:* %d

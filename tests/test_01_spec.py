@@ -15,7 +15,6 @@ import libheader
 
 from egret import cells as lib
 from egret import kit, spec
-from egret.layout import inv
 from egret.signoff import block
 from egret.tech import row
 
@@ -355,14 +354,23 @@ def split_problems(nfet_w, pfet_w):
                 {k: nm(v) for k, v in want.items()})
 
 
+def inv_widths():
+    """(nfet, pfet) W of inv_1's hand CDL, which LVS proves the layout draws."""
+    cdl = lib.BY_NAME["egret_sc__inv_1"].path(".cdl").read_text()
+    w = dict(re.findall(r"^X\S+ .* sky130_fd_pr__(nfet|pfet)_01v8 W=([\d.]+)", cdl, re.M))
+    return float(w["nfet"]), float(w["pfet"])
+
+
 def test_row_split_matches_spec():
-    """inv_1's devices: row.NFET_W and the pfet width inv.py draws."""
-    assert not split_problems(row.NFET_W, inv.PFET_W)
+    """inv_1's devices and the row's split (row.SPLIT, which the generator draws)."""
+    assert not split_problems(*inv_widths())
+    assert not split_problems(row.SPLIT.nfet_w, row.SPLIT.pfet_w)
 
 
 @pytest.mark.parametrize("dn,dp", [(0.005, 0), (0, -0.005)])
 def test_planted_split_is_caught(dn, dp):
-    assert split_problems(row.NFET_W + dn, inv.PFET_W + dp)
+    n, p = inv_widths()
+    assert split_problems(n + dn, p + dp)
 
 
 # --- the LEF SITE ---------------------------------------------------------------------

@@ -18,7 +18,9 @@ def pins(cell, corner):
     lib = lp.read(cell.path(f"__{corner}.lib"))
     for o in cell.outputs:
         pin = lp.cell(lib, cell.name).one("pin", o)
+        # a disable arc's transitions are scalar 0: the output goes to z, no slope to limit
         tables = [lp.table(t.one(k)) for t in pin.find("timing")
+                  if t.attrs.get("timing_type") != "three_state_disable"
                   for k in ("rise_transition", "fall_transition")]
         yield o, float(pin.attrs["max_capacitance"]), tables
 

@@ -9,12 +9,11 @@ Leakage does not agree (see LEAKAGE_NOTE): it stands in UNMET.md, and a test fai
 when that row and the measurement disagree.
 The kit's netlist and library are cut into this test's scratch folder only.
 """
-import re
-
 import pytest
 
+import kitcal
 import libplant as plant
-from egret import kit, spec
+from egret import spec
 from egret.cells import ROOT, Cell
 from egret.char import bench, corners as cc, libparse as lp, tables
 from egret.char.logic import arcs, when
@@ -36,22 +35,11 @@ LEAKAGE_NOTE = "leakage: the kit's figures come from other leakage models (UNMET
 UNMET_ROW = "calibration: leakage"
 
 
-def kit_lib(corner):
-    return kit.hd(f"lib/sky130_fd_sc_hd__{corner}.lib")
-
-
 @pytest.fixture(scope="module")
 def hd_files(work):
     """The kit's inv_1 subckt and its Liberty cell group, cut into the scratch folder."""
-    text = kit.hd("spice/sky130_fd_sc_hd.spice").read_text()
-    m = re.search(rf"^\.subckt {HD.name} .*?^\.ends\b", text, re.M | re.S | re.I)
-    spice = work / f"{HD.name}.spice"
-    spice.write_text(m[0] + "\n")
-    libs = {}
-    for c in (CORNER.name, SS):
-        libs[c] = work / f"{HD.name}__{c}.lib"
-        libs[c].write_text(plant.one_cell(kit_lib(c).read_text(), HD.name))
-    return spice, libs
+    return (kitcal.cut_spice(HD.name, work),
+            {c: kitcal.cut_lib(HD.name, c, work) for c in (CORNER.name, SS)})
 
 
 @pytest.fixture(scope="module")
@@ -92,12 +80,7 @@ def misses(ours_all, path):
     fig, arc, _ = ours_all
     bad = [(e, p) for e, p, o, k, r in rows(fig, path) if abs(o - k) > LIMIT * abs(k)]
     lib = lp.read(path)
-    oc = lib.one("operating_conditions", CORNER.name)
-    for name, got, want in (("nom_temperature", lib.attrs["nom_temperature"], CORNER.temp),
-                            ("temperature", oc.attrs["temperature"], CORNER.temp),
-                            ("nom_voltage", lib.attrs["nom_voltage"], CORNER.vdd)):
-        if abs(float(got) - want) > 1e-9:
-            bad.append((name, None))
+    bad += kitcal.header_misses(lib, CORNER)
     for g in lp.cell(lib, HD.name).one("pin", arc.out).find("timing"):
         if g.attrs.get("timing_sense") != arc.sense:
             bad.append(("timing_sense", None))
@@ -106,32 +89,21 @@ def misses(ours_all, path):
     return sorted(bad, key=str)
 
 
-def on_grid(index, x):
-    """Position of x in a table index (hd writes its power index with 2 more digits)."""
-    near = [n for n, v in enumerate(index) if abs(v - x) <= 1e-5 * x]
-    return near[0] if near else None
-
-
-def planted(work, name, text):
-    p = work / "planted" / f"{name}.lib"
-    p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(text)
-    return p
-
-
 def test_points_are_where_stated(hd_files):
     lib = lp.read(hd_files[1][CORNER.name])
     for e in TABLES:
         tab = lp.arc_table(lib, HD.name, "Y", e, "A")
-        on = [None not in (on_grid(tab.index_1, s), on_grid(tab.index_2, l)) for s, l in POINTS]
+        on = [None not in (kitcal.on_grid(tab.index_1, s), kitcal.on_grid(tab.index_2, l))
+              for s, l in POINTS]
         assert on == [True, False, True], e
 
 
 def test_calibration_table(ours, hd_files):
     fig, _, leak = ours
     path = hd_files[1][CORNER.name]
-    print(f"\nour characterizer on the kit's {HD.name} netlist vs {kit_lib(CORNER.name).name}"
-          f" (ns, pF, pJ)\n{'entry':17s} {'slew, load':>22s} {'ours':>10s} {'kit':>10s} ratio")
+    print(f"\nour characterizer on the kit's {HD.name} netlist vs "
+          f"{kitcal.kit_lib(CORNER.name).name} (ns, pF, pJ)\n"
+          f"{'entry':17s} {'slew, load':>22s} {'ours':>10s} {'kit':>10s} ratio")
     for e, p, o, k, r in rows(fig, path):
         at = f"{p[0]:g}, {p[1]:g}" if p else "-"
         print(f"{e:17s} {at:>22s} {o:10.5f} {k:10.5f} {r:.3f}")
@@ -153,14 +125,14 @@ def _moved(ours, hd_files, work, key, k):
     text = path.read_text()
     if p is None:
         s, t = plant.scalar_span(text, e)
-        return planted(work, f"{e}_{k}", text[:s] + f"{fig[key] / k:.10g}" + text[t:]), True
+        return kitcal.planted(work, f"{e}_{k}", text[:s] + f"{fig[key] / k:.10g}" + text[t:]), True
     tab = lp.arc_table(lp.read(path), HD.name, "Y", e, "A")
-    i, j = on_grid(tab.index_1, p[0]), on_grid(tab.index_2, p[1])
+    i, j = kitcal.on_grid(tab.index_1, p[0]), kitcal.on_grid(tab.index_2, p[1])
     if i is not None and j is not None:
         text = plant.set_value(text, e, i, j, fig[key] / k)
-        return planted(work, f"{e}_{p}_{k}", text), True
+        return kitcal.planted(work, f"{e}_{p}_{k}", text), True
     text = plant.scale_table(text, e, fig[key] / k / tab.at(*p))
-    return planted(work, f"{e}_{p}_{k}", text), False
+    return kitcal.planted(work, f"{e}_{p}_{k}", text), False
 
 
 @pytest.mark.parametrize("k,fails", [(1.21, True), (0.79, True), (1.19, False), (0.81, False)])
@@ -177,7 +149,7 @@ def test_just_past_the_limit(ours, hd_files, work, k, fails):
                                  ("rise_transition", "fall_transition")])
 def test_rise_and_fall_swapped_fail(ours, hd_files, work, a, b):
     text = plant.swap_tables(hd_files[1][CORNER.name].read_text(), a, b)
-    bad = misses(ours, planted(work, f"swap_{a}", text))
+    bad = misses(ours, kitcal.planted(work, f"swap_{a}", text))
     assert {e for e, _ in bad} == {a, b}
 
 
@@ -186,26 +158,26 @@ def test_scaled_kit_values_fail(ours, hd_files, work, k):
     for e in TABLES + CAPS:
         text = hd_files[1][CORNER.name].read_text()
         text = (plant.scale_table if e in TABLES else plant.scale_scalar)(text, e, k)
-        bad = misses(ours, planted(work, f"x{k}_{e}", text))
+        bad = misses(ours, kitcal.planted(work, f"x{k}_{e}", text))
         assert {b for b, _ in bad} == {e}, e
 
 
 def test_timing_sense_flipped_fails(ours, hd_files, work):
     text = hd_files[1][CORNER.name].read_text().replace(
         'timing_sense : "negative_unate"', 'timing_sense : "positive_unate"')
-    assert misses(ours, planted(work, "sense", text)) == [("timing_sense", None)]
+    assert misses(ours, kitcal.planted(work, "sense", text)) == [("timing_sense", None)]
 
 
 def test_ss_table_in_tt_file_fails(ours, hd_files, work):
     tt, ss = (hd_files[1][c].read_text() for c in (CORNER.name, SS))
-    bad = misses(ours, planted(work, "ss_in_tt", plant.copy_table(tt, ss, "cell_fall")))
+    bad = misses(ours, kitcal.planted(work, "ss_in_tt", plant.copy_table(tt, ss, "cell_fall")))
     assert {e for e, _ in bad} == {"cell_fall"}
 
 
 @pytest.mark.parametrize("attr", ["nom_temperature", "temperature"])
 def test_wrong_header_temperature_fails(ours, hd_files, work, attr):
     text = plant.set_attr(hd_files[1][CORNER.name].read_text(), attr, f"{CORNER.temp + 1:.10f}")
-    assert misses(ours, planted(work, f"temp_{attr}", text)) == [(attr, None)]
+    assert misses(ours, kitcal.planted(work, f"temp_{attr}", text)) == [(attr, None)]
 
 
 def leakage_ratios(ours, hd_files):

@@ -36,9 +36,31 @@ def timed(lib_dir, corner, sdc=block.SDC, spef=None, name="sta"):
                      spef, sdc, name)
 
 
-def test_synthesis_keeps_the_inverters(res):
-    # 4 lines of 11 and a 1-2-4 tree: nothing folded away
-    assert res.cells == 51
+def test_synthesis_keeps_the_structure(res):
+    # 4 lines of 11 inverters, a 1-2-4 tree, 4 muxes and 4 tri-state drivers, each with the
+    # inverter before it: nothing folded away
+    assert res.cells == 51 + 4 + 4 + 4
+
+
+ROW_CELLS = ["inv_1", "mux2_1", "einvp_1", "tap_1", "fill_1", "fill_2"]
+
+
+def placed(def_text, name):
+    """Some component of the DEF is an instance of egret_sc__<name>."""
+    return bool(re.search(rf"^\s*- \S+ egret_sc__{name} ", def_text, re.M))
+
+
+@pytest.mark.parametrize("name", ROW_CELLS)
+def test_routed_netlist_holds_every_row_cell(res, name):
+    """Placed and routed: each logic cell, the tap and the fills are in the routed DEF."""
+    assert placed((WORK / "egret_block.def").read_text(), name)
+
+
+@pytest.mark.parametrize("name", ROW_CELLS)
+def test_planted_missing_cell_is_caught(res, name):
+    """The DEF with every instance of the cell renamed away no longer holds it."""
+    text = (WORK / "egret_block.def").read_text().replace(f"egret_sc__{name} ", "other ")
+    assert not placed(text, name)
 
 
 def test_sta_reports_a_path_through_our_cell(res):

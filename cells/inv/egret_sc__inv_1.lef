@@ -62,6 +62,7 @@ MACRO egret_sc__inv_1
       LAYER li1 ;
         RECT 0.000 -0.085 1.380 0.085 ;
         RECT 0.520 0.085 0.690 0.695 ;
+        RECT 0.950 0.365 1.120 0.445 ;
         RECT 0.315 1.015 0.485 1.185 ;
         RECT 0.520 1.475 0.690 2.295 ;
         RECT 0.000 2.295 1.380 2.465 ;

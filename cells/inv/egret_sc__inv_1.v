@@ -18,7 +18,7 @@ module egret_sc__inv_1 (
     assign Y = ~A;
     // (rise, fall) ns: tt_025C_1v80 Liberty at input slew 0.05 ns, load 0.005 pF
     specify
-        (A => Y) = (0.082, 0.048);
+        (A => Y) = (0.082, 0.049);
     endspecify
 endmodule
 `endcelldefine

@@ -81,13 +81,13 @@ library ("egret_sc__inv_1__ff_n40C_1v95") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0023743513;
+            capacitance : 0.0023764436;
             direction : "input";
-            fall_capacitance : 0.0023731077;
+            fall_capacitance : 0.0023752051;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0023755949;
+            rise_capacitance : 0.0023776821;
         }
         pin ("Y") {
             direction : "output";
@@ -96,27 +96,27 @@ library ("egret_sc__inv_1__ff_n40C_1v95") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("-0.0018211240, -0.0028339598, -0.0050336362, -0.0098494925, -0.0201846895, -0.0424043169, -0.0897329748, -0.1906833237", \
-                    "-0.0019859875, -0.0029853917, -0.0051545545, -0.0099308181, -0.0202314747, -0.0424283553, -0.0897444318, -0.1906884004", \
-                    "-0.0021242753, -0.0031308399, -0.0053040665, -0.0100518445, -0.0203104084, -0.0424726687, -0.0897673752, -0.1907000357", \
-                    "-0.0021379754, -0.0031936722, -0.0054081257, -0.0101691403, -0.0204106105, -0.0425332956, -0.0898001619, -0.1907164424", \
-                    "-0.0016486472, -0.0028358520, -0.0052214005, -0.0101369564, -0.0204454559, -0.0425846048, -0.0898315519, -0.1907323845", \
-                    "-0.0000361007, -0.0013850385, -0.0040657506, -0.0094215601, -0.0201088217, -0.0424339382, -0.0897717377, -0.1907013660", \
-                    "0.0039337122, 0.0023974984, -0.0006449193, -0.0066553437, -0.0183243348, -0.0414868535, -0.0892503452, -0.1904235563", \
-                    "0.0127264579, 0.0109941521, 0.0075492349, 0.0007518100, -0.0123227235, -0.0375929894, -0.0870965993, -0.1891626564");
+                    values("-0.0018188152, -0.0028325792, -0.0050330902, -0.0098494145, -0.0201841220, -0.0424033380, -0.0897227314, -0.1906790396", \
+                    "-0.0019836728, -0.0029836036, -0.0051537589, -0.0099306484, -0.0202315488, -0.0424282578, -0.0897428562, -0.1906857718", \
+                    "-0.0021228947, -0.0031293404, -0.0053034484, -0.0100516300, -0.0203105039, -0.0424728325, -0.0897690814, -0.1906953888", \
+                    "-0.0021390616, -0.0031935435, -0.0054078703, -0.0101691890, -0.0204107450, -0.0425335062, -0.0898003530, -0.1907162825", \
+                    "-0.0016539843, -0.0028398339, -0.0052233193, -0.0101377208, -0.0204459610, -0.0425849656, -0.0898318308, -0.1907325932", \
+                    "-0.0000472118, -0.0013938077, -0.0040719984, -0.0094247795, -0.0201102257, -0.0424346558, -0.0897722720, -0.1907016858", \
+                    "0.0039163962, 0.0023828149, -0.0006564438, -0.0066630267, -0.0183283050, -0.0414884954, -0.0892512049, -0.1904240594", \
+                    "0.0127029994, 0.0109729556, 0.0075317239, 0.0007387840, -0.0123310890, -0.0375972209, -0.0870983543, -0.1891635534");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("0.0079570507, 0.0091606489, 0.0116141967, 0.0166886803, 0.0272200422, 0.0495592355, 0.0969510463, 0.1979346909", \
-                    "0.0078027277, 0.0089660389, 0.0113869827, 0.0164759352, 0.0270642371, 0.0494662204, 0.0969013212, 0.1979093409", \
-                    "0.0077926265, 0.0089018642, 0.0112533490, 0.0162750851, 0.0268649470, 0.0493203603, 0.0968141561, 0.1978605907", \
-                    "0.0080268798, 0.0090934514, 0.0113553338, 0.0162489548, 0.0267268867, 0.0491550000, 0.0966862358, 0.1977806405", \
-                    "0.0087109392, 0.0097226379, 0.0118995197, 0.0166566992, 0.0269195461, 0.0491407644, 0.0965848352, 0.1976811899", \
-                    "0.0103979805, 0.0113198817, 0.0133600880, 0.0179240031, 0.0279142399, 0.0497419483, 0.0968254640, 0.1977260387", \
-                    "0.0143190382, 0.0150752478, 0.0168627147, 0.0210808557, 0.0306475526, 0.0519429109, 0.0982786017, 0.1984709364", \
-                    "0.0230154483, 0.0235430205, 0.0249047048, 0.0284787608, 0.0372559027, 0.0576339810, 0.1028733818, 0.2016084815");
+                    values("0.0080334907, 0.0092346319, 0.0116887842, 0.0167623903, 0.0272923872, 0.0496228055, 0.0969875113, 0.1979990409", \
+                    "0.0078792457, 0.0090405289, 0.0114611412, 0.0165494502, 0.0271375571, 0.0495375904, 0.0969557262, 0.1979873409", \
+                    "0.0078675650, 0.0089748332, 0.0113264935, 0.0163482101, 0.0269378770, 0.0493934853, 0.0968855261, 0.1978995907", \
+                    "0.0080989128, 0.0091644704, 0.0114291413, 0.0163212998, 0.0267994267, 0.0492277350, 0.0967591658, 0.1978488905", \
+                    "0.0087801057, 0.0097924674, 0.0119701682, 0.0167315792, 0.0269913061, 0.0492131094, 0.0966626402, 0.1977552899", \
+                    "0.0104636760, 0.0113864352, 0.0134289230, 0.0179942031, 0.0279852199, 0.0498137083, 0.0968978090, 0.1978001387", \
+                    "0.0143781037, 0.0151370433, 0.0169280397, 0.0211489107, 0.0307159976, 0.0520136959, 0.0983503617, 0.1985430864", \
+                    "0.0230675133, 0.0235982055, 0.0249643748, 0.0285431108, 0.0373237627, 0.0577035960, 0.1029441668, 0.2016806315");
                 }
             }
             max_capacitance : 0.1000000000;
@@ -126,51 +126,51 @@ library ("egret_sc__inv_1__ff_n40C_1v95") {
                 cell_fall ("del_1_8_8") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("0.0114078000, 0.0131612000, 0.0167259000, 0.0241507000, 0.0397075000, 0.0728847000, 0.1433990000, 0.2937250000", \
-                    "0.0142859000, 0.0164009000, 0.0200504000, 0.0274791000, 0.0430557000, 0.0762491000, 0.1467740000, 0.2971050000", \
-                    "0.0171470000, 0.0202058000, 0.0255404000, 0.0344202000, 0.0499888000, 0.0831646000, 0.1536850000, 0.3040140000", \
-                    "0.0191828000, 0.0235317000, 0.0311602000, 0.0439078000, 0.0639357000, 0.0974765000, 0.1678850000, 0.3181700000", \
-                    "0.0185701000, 0.0245922000, 0.0352690000, 0.0533806000, 0.0820949000, 0.1259470000, 0.1972970000, 0.3473130000", \
-                    "0.0107875000, 0.0191946000, 0.0340638000, 0.0593103000, 0.0996767000, 0.1621940000, 0.2558670000, 0.4076520000", \
-                    "-0.0141540000, -0.0025687500, 0.0181177000, 0.0533847000, 0.1097600000, 0.1977430000, 0.3307000000, 0.5285100000", \
-                    "-0.0766676000, -0.0610820000, -0.0328069000, 0.0159879000, 0.0947024000, 0.2177070000, 0.4044980000, 0.6851130000");
+                    values("0.0114692000, 0.0132207000, 0.0167834000, 0.0242075000, 0.0397613000, 0.0729207000, 0.1433700000, 0.2935580000", \
+                    "0.0143649000, 0.0164673000, 0.0201081000, 0.0275358000, 0.0431120000, 0.0763038000, 0.1467900000, 0.2969730000", \
+                    "0.0172583000, 0.0202994000, 0.0256198000, 0.0344802000, 0.0500447000, 0.0832210000, 0.1537370000, 0.3039830000", \
+                    "0.0193390000, 0.0236632000, 0.0312691000, 0.0439910000, 0.0639978000, 0.0975330000, 0.1679420000, 0.3182170000", \
+                    "0.0187814000, 0.0247760000, 0.0354219000, 0.0535012000, 0.0821798000, 0.1260090000, 0.1973540000, 0.3473700000", \
+                    "0.0110789000, 0.0194475000, 0.0342780000, 0.0594765000, 0.0998002000, 0.1622820000, 0.2559280000, 0.4077090000", \
+                    "-0.0137447000, -0.0022168800, 0.0184113000, 0.0536151000, 0.1099300000, 0.1978680000, 0.3307880000, 0.5285710000", \
+                    "-0.0761270000, -0.0605983000, -0.0324055000, 0.0163030000, 0.0949393000, 0.2178750000, 0.4046200000, 0.6852000000");
                 }
                 cell_rise ("del_1_8_8") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("0.0208957000, 0.0252979000, 0.0342817000, 0.0528804000, 0.0914966000, 0.1734210000, 0.3472230000, 0.7175560000", \
-                    "0.0244885000, 0.0287335000, 0.0375708000, 0.0561705000, 0.0949473000, 0.1770640000, 0.3510010000, 0.7214110000", \
-                    "0.0324206000, 0.0368776000, 0.0454076000, 0.0637021000, 0.1024080000, 0.1846660000, 0.3587790000, 0.7293120000", \
-                    "0.0434477000, 0.0498925000, 0.0612464000, 0.0804197000, 0.1186180000, 0.2006820000, 0.3748580000, 0.7455270000", \
-                    "0.0591447000, 0.0680293000, 0.0839572000, 0.1108240000, 0.1534260000, 0.2346880000, 0.4084030000, 0.7789730000", \
-                    "0.0838442000, 0.0952428000, 0.1163910000, 0.1536450000, 0.2136590000, 0.3064700000, 0.4788020000, 0.8483350000", \
-                    "0.1268930000, 0.1410430000, 0.1675830000, 0.2159770000, 0.2983510000, 0.4291380000, 0.6263720000, 0.9932940000", \
-                    "0.2057590000, 0.2231480000, 0.2561140000, 0.3166060000, 0.4226060000, 0.6012350000, 0.8791000000, 1.2956100000");
+                    values("0.0210447000, 0.0254439000, 0.0344241000, 0.0530204000, 0.0916325000, 0.1735340000, 0.3472500000, 0.7174670000", \
+                    "0.0246281000, 0.0288767000, 0.0377118000, 0.0563103000, 0.0950861000, 0.1771980000, 0.3510900000, 0.7213110000", \
+                    "0.0325861000, 0.0370125000, 0.0455443000, 0.0638386000, 0.1025450000, 0.1848040000, 0.3589120000, 0.7293450000", \
+                    "0.0436776000, 0.0500942000, 0.0614103000, 0.0805520000, 0.1187550000, 0.2008190000, 0.3749960000, 0.7456580000", \
+                    "0.0594594000, 0.0683053000, 0.0841835000, 0.1109990000, 0.1535580000, 0.2348220000, 0.4085400000, 0.7791100000", \
+                    "0.0842394000, 0.0955967000, 0.1166970000, 0.1538930000, 0.2138400000, 0.3066040000, 0.4789370000, 0.8484710000", \
+                    "0.1273800000, 0.1414850000, 0.1679720000, 0.2162980000, 0.2986020000, 0.4293240000, 0.6265060000, 0.9934270000", \
+                    "0.2063440000, 0.2236990000, 0.2565990000, 0.3170120000, 0.4229340000, 0.6014870000, 0.8792840000, 1.2957500000");
                 }
                 fall_transition ("del_1_8_8") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("0.0068633300, 0.0090061200, 0.0136016000, 0.0234192000, 0.0442514000, 0.0888762000, 0.1838380000, 0.3863410000", \
-                    "0.0090153800, 0.0105997000, 0.0144387000, 0.0234871000, 0.0442620000, 0.0888838000, 0.1838400000, 0.3863410000", \
-                    "0.0136566000, 0.0157470000, 0.0194142000, 0.0266936000, 0.0450216000, 0.0888990000, 0.1838460000, 0.3863490000", \
-                    "0.0204734000, 0.0232870000, 0.0284808000, 0.0376355000, 0.0528222000, 0.0909824000, 0.1838620000, 0.3863760000", \
-                    "0.0318543000, 0.0357406000, 0.0427909000, 0.0549908000, 0.0751092000, 0.1082040000, 0.1884330000, 0.3864770000", \
-                    "0.0519858000, 0.0571189000, 0.0666134000, 0.0829568000, 0.1100700000, 0.1539440000, 0.2239120000, 0.3955180000", \
-                    "0.0886431000, 0.0955891000, 0.1082300000, 0.1300830000, 0.1660780000, 0.2251560000, 0.3178840000, 0.4668290000", \
-                    "0.1585490000, 0.1669510000, 0.1835360000, 0.2127730000, 0.2613170000, 0.3393280000, 0.4648450000, 0.6600220000");
+                    values("0.0069244600, 0.0090792800, 0.0136713000, 0.0234876000, 0.0443259000, 0.0889562000, 0.1839220000, 0.3864530000", \
+                    "0.0090716700, 0.0106645000, 0.0144975000, 0.0235590000, 0.0443304000, 0.0889566000, 0.1839200000, 0.3864540000", \
+                    "0.0137190000, 0.0158074000, 0.0194572000, 0.0267605000, 0.0450830000, 0.0889714000, 0.1839130000, 0.3864230000", \
+                    "0.0205736000, 0.0233552000, 0.0285586000, 0.0376833000, 0.0528661000, 0.0910423000, 0.1839350000, 0.3864360000", \
+                    "0.0319835000, 0.0358572000, 0.0428849000, 0.0550835000, 0.0751582000, 0.1082560000, 0.1884920000, 0.3865460000", \
+                    "0.0521697000, 0.0572947000, 0.0667399000, 0.0830547000, 0.1101550000, 0.1539980000, 0.2239650000, 0.3955840000", \
+                    "0.0888767000, 0.0957951000, 0.1084060000, 0.1302150000, 0.1661850000, 0.2252290000, 0.3179360000, 0.4668790000", \
+                    "0.1588310000, 0.1672300000, 0.1837760000, 0.2129690000, 0.2614630000, 0.3394380000, 0.4649230000, 0.6600720000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_8_8") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("0.0188553000, 0.0249294000, 0.0377396000, 0.0651946000, 0.1235370000, 0.2485650000, 0.5146520000, 1.0820900000", \
-                    "0.0189309000, 0.0249111000, 0.0377419000, 0.0651952000, 0.1235370000, 0.2485650000, 0.5146530000, 1.0820900000", \
-                    "0.0232653000, 0.0280020000, 0.0389397000, 0.0652043000, 0.1235470000, 0.2485730000, 0.5146540000, 1.0820900000", \
-                    "0.0331946000, 0.0387134000, 0.0478584000, 0.0699961000, 0.1239080000, 0.2485850000, 0.5146670000, 1.0821000000", \
-                    "0.0467771000, 0.0542949000, 0.0674413000, 0.0896822000, 0.1354800000, 0.2499520000, 0.5147250000, 1.0821200000", \
-                    "0.0671706000, 0.0771917000, 0.0955314000, 0.1267610000, 0.1764050000, 0.2742690000, 0.5175260000, 1.0822400000", \
-                    "0.1033010000, 0.1147970000, 0.1376230000, 0.1799270000, 0.2496230000, 0.3580150000, 0.5667420000, 1.0872200000", \
-                    "0.1741690000, 0.1863910000, 0.2118480000, 0.2620350000, 0.3552360000, 0.5070170000, 0.7364280000, 1.1844300000");
+                    values("0.0190518000, 0.0251275000, 0.0379344000, 0.0653904000, 0.1237340000, 0.2487610000, 0.5148520000, 1.0822900000", \
+                    "0.0191093000, 0.0251154000, 0.0379338000, 0.0653954000, 0.1237330000, 0.2487640000, 0.5148490000, 1.0823000000", \
+                    "0.0234025000, 0.0281657000, 0.0391159000, 0.0653934000, 0.1237400000, 0.2487690000, 0.5148530000, 1.0823000000", \
+                    "0.0334094000, 0.0388734000, 0.0480067000, 0.0701670000, 0.1241020000, 0.2487840000, 0.5148630000, 1.0823000000", \
+                    "0.0470075000, 0.0544987000, 0.0676061000, 0.0898204000, 0.1356440000, 0.2501370000, 0.5149230000, 1.0823200000", \
+                    "0.0675512000, 0.0774758000, 0.0957976000, 0.1269650000, 0.1765530000, 0.2744340000, 0.5177120000, 1.0824300000", \
+                    "0.1036670000, 0.1151350000, 0.1379450000, 0.1801910000, 0.2498400000, 0.3581570000, 0.5668960000, 1.0874200000", \
+                    "0.1745600000, 0.1868370000, 0.2122270000, 0.2623540000, 0.3555260000, 0.5072130000, 0.7365660000, 1.1846000000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

@@ -81,13 +81,13 @@ library ("egret_sc__inv_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0023007250;
+            capacitance : 0.0023028219;
             direction : "input";
-            fall_capacitance : 0.0022994125;
+            fall_capacitance : 0.0023015125;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0023020375;
+            rise_capacitance : 0.0023041312;
         }
         pin ("Y") {
             direction : "output";
@@ -96,81 +96,81 @@ library ("egret_sc__inv_1__ss_100C_1v60") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("-0.0009566073, -0.0016491406, -0.0031456596, -0.0064037246, -0.0133731231, -0.0283387650, -0.0602058650, -0.1281719641", \
-                    "-0.0010603178, -0.0017375791, -0.0032106901, -0.0064436367, -0.0133943920, -0.0283490483, -0.0602104411, -0.1281737840", \
-                    "-0.0011954598, -0.0018599083, -0.0033121617, -0.0065141291, -0.0134356588, -0.0283707359, -0.0602214103, -0.1281793407", \
-                    "-0.0013074613, -0.0019839898, -0.0034386417, -0.0066155563, -0.0135027836, -0.0284085822, -0.0602408999, -0.1281888189", \
-                    "-0.0013498312, -0.0020526925, -0.0035315892, -0.0067255918, -0.0135956319, -0.0284684449, -0.0602734250, -0.1282051696", \
-                    "-0.0012040683, -0.0019471121, -0.0034881559, -0.0067502737, -0.0136606882, -0.0285314517, -0.0603143517, -0.1282272548", \
-                    "-0.0006465037, -0.0014503777, -0.0030888615, -0.0064856546, -0.0135382819, -0.0285032805, -0.0603199341, -0.1282321940", \
-                    "0.0008190042, -0.0000698411, -0.0018593026, -0.0054904332, -0.0128346173, -0.0280845838, -0.0600995754, -0.1281162469");
+                    values("-0.0009553529, -0.0016484798, -0.0031454324, -0.0064037214, -0.0133726143, -0.0283384066, -0.0602039546, -0.1281590097", \
+                    "-0.0010586458, -0.0017365791, -0.0032102709, -0.0064435695, -0.0133944480, -0.0283490979, -0.0602113035, -0.1281765762", \
+                    "-0.0011935974, -0.0018586971, -0.0033115649, -0.0065139963, -0.0134357132, -0.0283708351, -0.0602227735, -0.1281786406", \
+                    "-0.0013063637, -0.0019831354, -0.0034380689, -0.0066153899, -0.0135028316, -0.0284086958, -0.0602410087, -0.1281888861", \
+                    "-0.0013497416, -0.0020525277, -0.0035314628, -0.0067255790, -0.0135957519, -0.0284686049, -0.0602735706, -0.1282052880", \
+                    "-0.0012054987, -0.0019482401, -0.0034888871, -0.0067507201, -0.0136610210, -0.0285317189, -0.0603145837, -0.1282274148", \
+                    "-0.0006502439, -0.0014532790, -0.0030909495, -0.0064869314, -0.0135390531, -0.0285037829, -0.0603202861, -0.1282324292", \
+                    "0.0008123450, -0.0000754923, -0.0018634626, -0.0054931644, -0.0128362157, -0.0280855227, -0.0601001645, -0.1281166235");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("0.0057902026, 0.0065798498, 0.0081842162, 0.0115321487, 0.0185606213, 0.0335586853, 0.0654416914, 0.1334158591", \
-                    "0.0056600105, 0.0064546177, 0.0080782801, 0.0114593486, 0.0185164611, 0.0335351652, 0.0654296913, 0.1334094589", \
-                    "0.0055449541, 0.0063246654, 0.0079470157, 0.0113462282, 0.0184415808, 0.0334919649, 0.0654068109, 0.1333966586", \
-                    "0.0054950655, 0.0062511287, 0.0078401191, 0.0112206276, 0.0183297401, 0.0334177242, 0.0653632903, 0.1333726579", \
-                    "0.0055480561, 0.0062803914, 0.0078292697, 0.0111574262, 0.0182287788, 0.0333127628, 0.0652887289, 0.1333246566", \
-                    "0.0057878294, 0.0064947886, 0.0079994429, 0.0112596634, 0.0182374160, 0.0332538801, 0.0652031261, 0.1332622538", \
-                    "0.0064282397, 0.0070988149, 0.0085437093, 0.0117082978, 0.0185609303, 0.0334183544, 0.0652356005, 0.1332110481", \
-                    "0.0079429161, 0.0085528513, 0.0098995377, 0.0129217262, 0.0195737187, 0.0341770628, 0.0657000689, 0.1334206365");
+                    values("0.0058414346, 0.0066292258, 0.0082340242, 0.0115815887, 0.0186092613, 0.0336033253, 0.0654853714, 0.1334542591", \
+                    "0.0057124105, 0.0065052257, 0.0081282641, 0.0115087886, 0.0185659011, 0.0335836452, 0.0654700113, 0.1334302589", \
+                    "0.0055968741, 0.0063748894, 0.0079969197, 0.0113956682, 0.0184908608, 0.0335412449, 0.0654554509, 0.1334334586", \
+                    "0.0055437535, 0.0063000567, 0.0078909511, 0.0112699076, 0.0183790201, 0.0334668442, 0.0654124103, 0.1334206579", \
+                    "0.0055966161, 0.0063290794, 0.0078781017, 0.0112076662, 0.0182778988, 0.0333618828, 0.0653412089, 0.1333742566", \
+                    "0.0058354454, 0.0065421646, 0.0080476189, 0.0113081434, 0.0182862160, 0.0333028401, 0.0652520861, 0.1333118538", \
+                    "0.0064740797, 0.0071451349, 0.0085910053, 0.0117561378, 0.0186081303, 0.0334669944, 0.0652844005, 0.1332606481", \
+                    "0.0079869641, 0.0085978113, 0.0099455377, 0.0129686062, 0.0196213987, 0.0342250628, 0.0657485489, 0.1334686365");
                 }
             }
-            max_capacitance : 0.0835000000;
+            max_capacitance : 0.0834000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             timing () {
                 cell_fall ("del_1_8_8") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("0.0218658000, 0.0254848000, 0.0328593000, 0.0482996000, 0.0807656000, 0.1501000000, 0.2975210000, 0.6118300000", \
-                    "0.0259275000, 0.0296022000, 0.0370685000, 0.0526093000, 0.0851514000, 0.1545310000, 0.3019760000, 0.6162970000", \
-                    "0.0346233000, 0.0383274000, 0.0458380000, 0.0614763000, 0.0941287000, 0.1635830000, 0.3110700000, 0.6254130000", \
-                    "0.0477707000, 0.0534555000, 0.0633659000, 0.0798751000, 0.1125910000, 0.1821170000, 0.3296660000, 0.6440410000", \
-                    "0.0656998000, 0.0741912000, 0.0890293000, 0.1133330000, 0.1507730000, 0.2202650000, 0.3678060000, 0.6821950000", \
-                    "0.0895290000, 0.1021310000, 0.1241610000, 0.1605140000, 0.2161670000, 0.2989830000, 0.4462470000, 0.7604410000", \
-                    "0.1199660000, 0.1385310000, 0.1710890000, 0.2250560000, 0.3080160000, 0.4310170000, 0.6080240000, 0.9215380000", \
-                    "0.1564530000, 0.1833640000, 0.2310300000, 0.3104320000, 0.4333080000, 0.6160990000, 0.8786370000, 1.2530900000");
+                    values("0.0219915000, 0.0256081000, 0.0329792000, 0.0484180000, 0.0808796000, 0.1501860000, 0.2975010000, 0.6115980000", \
+                    "0.0260543000, 0.0297252000, 0.0371896000, 0.0527281000, 0.0852695000, 0.1546450000, 0.3020350000, 0.6161140000", \
+                    "0.0347619000, 0.0384512000, 0.0459584000, 0.0615960000, 0.0942467000, 0.1637000000, 0.3111810000, 0.6254070000", \
+                    "0.0479790000, 0.0536344000, 0.0635135000, 0.0799929000, 0.1127090000, 0.1822350000, 0.3297840000, 0.6441460000", \
+                    "0.0660008000, 0.0744577000, 0.0892395000, 0.1134940000, 0.1508900000, 0.2203820000, 0.3679230000, 0.6823130000", \
+                    "0.0899811000, 0.1025140000, 0.1244720000, 0.1607540000, 0.2163350000, 0.2990990000, 0.4463640000, 0.7605580000", \
+                    "0.1206340000, 0.1390910000, 0.1715460000, 0.2254070000, 0.3082660000, 0.4311900000, 0.6081440000, 0.9216540000", \
+                    "0.1573940000, 0.1841820000, 0.2316920000, 0.3109350000, 0.4336720000, 0.6163520000, 0.8788110000, 1.2532100000");
                 }
                 cell_rise ("del_1_8_8") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("0.0354482000, 0.0425266000, 0.0568971000, 0.0868351000, 0.1495710000, 0.2833600000, 0.5677080000, 1.1738900000", \
-                    "0.0388282000, 0.0459240000, 0.0604198000, 0.0905921000, 0.1535580000, 0.2875060000, 0.5719450000, 1.1781700000", \
-                    "0.0469585000, 0.0538999000, 0.0683250000, 0.0986133000, 0.1618330000, 0.2960250000, 0.5806210000, 1.1869400000", \
-                    "0.0638882000, 0.0717439000, 0.0858523000, 0.1158610000, 0.1791520000, 0.3135810000, 0.5984040000, 1.2048600000", \
-                    "0.0868422000, 0.0986768000, 0.1192060000, 0.1528060000, 0.2156510000, 0.3499810000, 0.6349560000, 1.2416100000", \
-                    "0.1153930000, 0.1331280000, 0.1641030000, 0.2147860000, 0.2918730000, 0.4258300000, 0.7104460000, 1.3171000000", \
-                    "0.1495050000, 0.1749110000, 0.2202160000, 0.2960190000, 0.4121470000, 0.5823060000, 0.8670280000, 1.4727300000", \
-                    "0.1903580000, 0.2249320000, 0.2878550000, 0.3965690000, 0.5686670000, 0.8246660000, 1.1879900000, 1.7940800000");
+                    values("0.0356943000, 0.0427639000, 0.0571282000, 0.0870627000, 0.1497940000, 0.2835540000, 0.5677910000, 1.1737800000", \
+                    "0.0390729000, 0.0461625000, 0.0606509000, 0.0908204000, 0.1537850000, 0.2877290000, 0.5721100000, 1.1780900000", \
+                    "0.0471978000, 0.0541299000, 0.0685596000, 0.0988406000, 0.1620590000, 0.2962520000, 0.5808410000, 1.1870300000", \
+                    "0.0641724000, 0.0719780000, 0.0860794000, 0.1160920000, 0.1793780000, 0.3138070000, 0.5986300000, 1.2050800000", \
+                    "0.0872643000, 0.0990487000, 0.1195000000, 0.1530300000, 0.2158750000, 0.3502060000, 0.6351820000, 1.2418400000", \
+                    "0.1160170000, 0.1336700000, 0.1645490000, 0.2151130000, 0.2921050000, 0.4260540000, 0.7106720000, 1.3173300000", \
+                    "0.1503860000, 0.1756890000, 0.2208670000, 0.2965080000, 0.4124890000, 0.5825410000, 0.8672510000, 1.4729600000", \
+                    "0.1915460000, 0.2260160000, 0.2887610000, 0.3972830000, 0.5691790000, 0.8250140000, 1.1882300000, 1.7943000000");
                 }
                 fall_transition ("del_1_8_8") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("0.0154076000, 0.0199814000, 0.0295994000, 0.0501994000, 0.0939624000, 0.1877350000, 0.3872990000, 0.8128700000", \
-                    "0.0154165000, 0.0199936000, 0.0296110000, 0.0502111000, 0.0939688000, 0.1877370000, 0.3873000000, 0.8128710000", \
-                    "0.0176429000, 0.0214955000, 0.0300824000, 0.0502063000, 0.0939855000, 0.1877480000, 0.3873050000, 0.8128720000", \
-                    "0.0264642000, 0.0301959000, 0.0369566000, 0.0535109000, 0.0942045000, 0.1878050000, 0.3873320000, 0.8128780000", \
-                    "0.0410853000, 0.0461690000, 0.0554696000, 0.0712865000, 0.1040580000, 0.1889280000, 0.3874110000, 0.8129270000", \
-                    "0.0653853000, 0.0727222000, 0.0856954000, 0.1073810000, 0.1429970000, 0.2111610000, 0.3903080000, 0.8130170000", \
-                    "0.1060550000, 0.1167620000, 0.1354290000, 0.1664710000, 0.2156620000, 0.2926440000, 0.4372040000, 0.8183400000", \
-                    "0.1754920000, 0.1912730000, 0.2187010000, 0.2636290000, 0.3335680000, 0.4408130000, 0.6045580000, 0.9136870000");
+                    values("0.0155631000, 0.0201302000, 0.0297465000, 0.0503468000, 0.0941106000, 0.1878870000, 0.3874530000, 0.8130370000", \
+                    "0.0155563000, 0.0201461000, 0.0297536000, 0.0503592000, 0.0941167000, 0.1878860000, 0.3874540000, 0.8130300000", \
+                    "0.0177909000, 0.0216087000, 0.0302237000, 0.0503651000, 0.0941366000, 0.1878950000, 0.3874520000, 0.8130380000", \
+                    "0.0266155000, 0.0303348000, 0.0370587000, 0.0536208000, 0.0943481000, 0.1879530000, 0.3874800000, 0.8130370000", \
+                    "0.0412615000, 0.0463577000, 0.0555992000, 0.0713752000, 0.1041840000, 0.1890650000, 0.3875620000, 0.8130730000", \
+                    "0.0656329000, 0.0729494000, 0.0858690000, 0.1075440000, 0.1431070000, 0.2112850000, 0.3904470000, 0.8131610000", \
+                    "0.1064350000, 0.1170890000, 0.1356670000, 0.1666670000, 0.2158050000, 0.2927590000, 0.4373250000, 0.8184740000", \
+                    "0.1760420000, 0.1917580000, 0.2190660000, 0.2639290000, 0.3337680000, 0.4409420000, 0.6046710000, 0.9138020000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_8_8") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("0.0329228000, 0.0425641000, 0.0629227000, 0.1065870000, 0.1994050000, 0.3983290000, 0.8216930000, 1.7245400000", \
-                    "0.0329237000, 0.0425684000, 0.0629293000, 0.1065890000, 0.1994070000, 0.3983290000, 0.8216930000, 1.7245400000", \
-                    "0.0332670000, 0.0425520000, 0.0629459000, 0.1066080000, 0.1994130000, 0.3983320000, 0.8216950000, 1.7245400000", \
-                    "0.0418505000, 0.0489294000, 0.0658058000, 0.1066460000, 0.1994240000, 0.3983320000, 0.8217040000, 1.7245400000", \
-                    "0.0633814000, 0.0714985000, 0.0854632000, 0.1181040000, 0.2011280000, 0.3984380000, 0.8217210000, 1.7245600000", \
-                    "0.0957950000, 0.1078160000, 0.1285450000, 0.1630770000, 0.2290430000, 0.4033140000, 0.8218880000, 1.7246100000", \
-                    "0.1434530000, 0.1619810000, 0.1938440000, 0.2452470000, 0.3229950000, 0.4637800000, 0.8325150000, 1.7246000000", \
-                    "0.2151130000, 0.2416310000, 0.2890560000, 0.3679160000, 0.4855140000, 0.6561440000, 0.9566250000, 1.7449500000");
+                    values("0.0332331000, 0.0428786000, 0.0632357000, 0.1069010000, 0.1997180000, 0.3986430000, 0.8220090000, 1.7248600000", \
+                    "0.0332238000, 0.0428859000, 0.0632392000, 0.1069050000, 0.1997200000, 0.3986430000, 0.8220100000, 1.7248500000", \
+                    "0.0335545000, 0.0428788000, 0.0632510000, 0.1069170000, 0.1997290000, 0.3986450000, 0.8220080000, 1.7248600000", \
+                    "0.0420784000, 0.0491543000, 0.0660982000, 0.1069690000, 0.1997280000, 0.3986480000, 0.8220180000, 1.7248600000", \
+                    "0.0636949000, 0.0717608000, 0.0856883000, 0.1183480000, 0.2014300000, 0.3987530000, 0.8220310000, 1.7248800000", \
+                    "0.0962200000, 0.1081350000, 0.1288630000, 0.1632790000, 0.2292690000, 0.4035950000, 0.8222050000, 1.7249300000", \
+                    "0.1441280000, 0.1625150000, 0.1943220000, 0.2455560000, 0.3232330000, 0.4640090000, 0.8328190000, 1.7249300000", \
+                    "0.2160290000, 0.2424250000, 0.2897240000, 0.3683840000, 0.4858710000, 0.6563630000, 0.9568510000, 1.7452400000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

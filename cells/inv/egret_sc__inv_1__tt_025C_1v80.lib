@@ -81,13 +81,13 @@ library ("egret_sc__inv_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.0023394694;
+            capacitance : 0.0023415639;
             direction : "input";
-            fall_capacitance : 0.0023380944;
+            fall_capacitance : 0.0023401889;
             max_transition : 1.5000000000;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0023408444;
+            rise_capacitance : 0.0023429389;
         }
         pin ("Y") {
             direction : "output";
@@ -96,27 +96,27 @@ library ("egret_sc__inv_1__tt_025C_1v80") {
                 fall_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("-0.0013855622, -0.0022530304, -0.0041351802, -0.0082479547, -0.0170614558, -0.0359984112, -0.0763279043, -0.1623458499", \
-                    "-0.0015272496, -0.0023800514, -0.0042330682, -0.0083103646, -0.0170955499, -0.0360151461, -0.0763355673, -0.1623490237", \
-                    "-0.0016752123, -0.0025357217, -0.0043717771, -0.0084109262, -0.0171572206, -0.0360486882, -0.0763528158, -0.1623577708", \
-                    "-0.0017864922, -0.0026539857, -0.0045080158, -0.0085426559, -0.0172507094, -0.0361041250, -0.0763816504, -0.1623717841", \
-                    "-0.0017095347, -0.0026307870, -0.0045497863, -0.0086315504, -0.0173504579, -0.0361744795, -0.0764228917, -0.1623931768", \
-                    "-0.0011841067, -0.0021972688, -0.0042468833, -0.0084889122, -0.0173289795, -0.0362047367, -0.0764509493, -0.1624098638", \
-                    "0.0003624137, -0.0007767213, -0.0030520217, -0.0076225956, -0.0168135320, -0.0359507854, -0.0763382278, -0.1623491552", \
-                    "0.0040716565, 0.0027787511, 0.0002120902, -0.0048762735, -0.0148094358, -0.0346948598, -0.0756120458, -0.1619417928");
+                    values("-0.0013837100, -0.0022519666, -0.0041347932, -0.0082479151, -0.0170611354, -0.0359982744, -0.0763250909, -0.1623358563", \
+                    "-0.0015252138, -0.0023786168, -0.0042324328, -0.0083102368, -0.0170956129, -0.0360154143, -0.0763361685, -0.1623468655", \
+                    "-0.0016731747, -0.0025344437, -0.0043709311, -0.0084107156, -0.0171572908, -0.0360488214, -0.0763542666, -0.1623556846", \
+                    "-0.0017856570, -0.0026531559, -0.0045073768, -0.0085425137, -0.0172508012, -0.0361042852, -0.0763817998, -0.1623717571", \
+                    "-0.0017105859, -0.0026314476, -0.0045502093, -0.0086317430, -0.0173507135, -0.0361747225, -0.0764230987, -0.1623933388", \
+                    "-0.0011888515, -0.0022006528, -0.0042490055, -0.0084900624, -0.0173296185, -0.0362051849, -0.0764512949, -0.1624100960", \
+                    "0.0003532697, -0.0007839465, -0.0030572327, -0.0076256862, -0.0168151102, -0.0359516494, -0.0763387858, -0.1623495080", \
+                    "0.0040576705, 0.0027665111, 0.0002026402, -0.0048827175, -0.0148130178, -0.0346966274, -0.0756130142, -0.1619423837");
                 }
                 related_pin : "A";
                 rise_power ("power_outputs_1") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("0.0070461700, 0.0080663737, 0.0101341771, 0.0144167358, 0.0233486930, 0.0423539870, 0.0827186143, 0.1687553472", \
-                    "0.0068768799, 0.0078827556, 0.0099540690, 0.0142738157, 0.0232550929, 0.0423014269, 0.0826912542, 0.1687409471", \
-                    "0.0067788158, 0.0077492495, 0.0097855709, 0.0140934556, 0.0231128928, 0.0422108868, 0.0826406741, 0.1687139470", \
-                    "0.0068163096, 0.0077500053, 0.0097223907, 0.0139607953, 0.0229485526, 0.0420766066, 0.0825537339, 0.1686635468", \
-                    "0.0070617390, 0.0079621708, 0.0098778201, 0.0140209148, 0.0228949120, 0.0419473661, 0.0824333134, 0.1685789462", \
-                    "0.0077456480, 0.0086017817, 0.0104435591, 0.0144755938, 0.0231758910, 0.0420344850, 0.0823803923, 0.1685015452", \
-                    "0.0093889739, 0.0101717576, 0.0118988210, 0.0157579117, 0.0242303289, 0.0427773429, 0.0827630702, 0.1685951431", \
-                    "0.0131242575, 0.0137810052, 0.0153039486, 0.0188740673, 0.0269683045, 0.0450282386, 0.0844061058, 0.1695563387");
+                    values("0.0071114560, 0.0081293017, 0.0101975371, 0.0144793758, 0.0234104330, 0.0424092470, 0.0827461543, 0.1688129472", \
+                    "0.0069428499, 0.0079467096, 0.0100174290, 0.0143366357, 0.0233175529, 0.0423628069, 0.0827398542, 0.1687535471", \
+                    "0.0068437598, 0.0078121955, 0.0098484089, 0.0141560956, 0.0231751728, 0.0422731668, 0.0827018741, 0.1687535470", \
+                    "0.0068776176, 0.0078107733, 0.0097861107, 0.0140228953, 0.0230108326, 0.0421388866, 0.0826160139, 0.1687229468", \
+                    "0.0071221650, 0.0080228848, 0.0099388761, 0.0140840948, 0.0229566520, 0.0420092861, 0.0824995534, 0.1686401462", \
+                    "0.0078043820, 0.0086605157, 0.0105035711, 0.0145362538, 0.0232369110, 0.0420960450, 0.0824423123, 0.1685627452", \
+                    "0.0094444859, 0.0102283856, 0.0119572850, 0.0158174917, 0.0242895489, 0.0428383629, 0.0828244502, 0.1686581431", \
+                    "0.0131757915, 0.0138345552, 0.0153595686, 0.0189320273, 0.0270277045, 0.0450885386, 0.0844669458, 0.1696175387");
                 }
             }
             max_capacitance : 0.1000000000;
@@ -126,51 +126,51 @@ library ("egret_sc__inv_1__tt_025C_1v80") {
                 cell_fall ("del_1_8_8") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("0.0153520000, 0.0178025000, 0.0227714000, 0.0331290000, 0.0548581000, 0.1012240000, 0.1997890000, 0.4099240000", \
-                    "0.0190969000, 0.0215449000, 0.0265528000, 0.0369741000, 0.0587564000, 0.1051570000, 0.2037410000, 0.4138840000", \
-                    "0.0251317000, 0.0285141000, 0.0344579000, 0.0449429000, 0.0667657000, 0.1132040000, 0.2118140000, 0.4219710000", \
-                    "0.0321851000, 0.0371948000, 0.0459284000, 0.0603162000, 0.0833187000, 0.1297370000, 0.2283480000, 0.4385080000", \
-                    "0.0396944000, 0.0470006000, 0.0597624000, 0.0809280000, 0.1136470000, 0.1638940000, 0.2623450000, 0.4724210000", \
-                    "0.0456940000, 0.0561431000, 0.0745303000, 0.1053340000, 0.1532710000, 0.2252390000, 0.3325470000, 0.5421720000", \
-                    "0.0449532000, 0.0598458000, 0.0862037000, 0.1304530000, 0.1999220000, 0.3052090000, 0.4585970000, 0.6862540000", \
-                    "0.0258288000, 0.0467174000, 0.0839766000, 0.1470260000, 0.2466880000, 0.3988990000, 0.6229550000, 0.9470470000");
+                    values("0.0154371000, 0.0178848000, 0.0228516000, 0.0332085000, 0.0549339000, 0.1012770000, 0.1997570000, 0.4097180000", \
+                    "0.0191807000, 0.0216289000, 0.0266344000, 0.0370539000, 0.0588352000, 0.1052340000, 0.2037690000, 0.4137090000", \
+                    "0.0252521000, 0.0286226000, 0.0345453000, 0.0450225000, 0.0668445000, 0.1132830000, 0.2118870000, 0.4219440000", \
+                    "0.0323634000, 0.0373511000, 0.0460531000, 0.0604135000, 0.0833979000, 0.1298160000, 0.2284270000, 0.4385790000", \
+                    "0.0399501000, 0.0472197000, 0.0599488000, 0.0810654000, 0.1137490000, 0.1639720000, 0.2624240000, 0.4725000000", \
+                    "0.0460571000, 0.0564711000, 0.0747907000, 0.1055360000, 0.1534170000, 0.2253400000, 0.3326240000, 0.5422510000", \
+                    "0.0454753000, 0.0603083000, 0.0865699000, 0.1307330000, 0.2001260000, 0.3053590000, 0.4586980000, 0.6863320000", \
+                    "0.0265563000, 0.0473618000, 0.0845009000, 0.1474310000, 0.2469830000, 0.3991120000, 0.6231030000, 0.9471470000");
                 }
                 cell_rise ("del_1_8_8") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("0.0265315000, 0.0320047000, 0.0431044000, 0.0660861000, 0.1139780000, 0.2158460000, 0.4321720000, 0.8932390000", \
-                    "0.0300248000, 0.0354098000, 0.0464929000, 0.0696138000, 0.1177300000, 0.2197870000, 0.4362290000, 0.8973600000", \
-                    "0.0384057000, 0.0435418000, 0.0543907000, 0.0774099000, 0.1256470000, 0.2279280000, 0.4445540000, 0.9057950000", \
-                    "0.0523957000, 0.0594988000, 0.0719257000, 0.0945126000, 0.1425110000, 0.2448450000, 0.4616670000, 0.9230700000", \
-                    "0.0709738000, 0.0813377000, 0.0994646000, 0.1294590000, 0.1784490000, 0.2802960000, 0.4970420000, 0.9585560000", \
-                    "0.0962677000, 0.1108040000, 0.1368630000, 0.1805880000, 0.2484520000, 0.3546600000, 0.5705570000, 1.0316700000", \
-                    "0.1337150000, 0.1529820000, 0.1883240000, 0.2499950000, 0.3485700000, 0.4974010000, 0.7237710000, 1.1831600000", \
-                    "0.1936800000, 0.2186570000, 0.2648380000, 0.3470920000, 0.4844480000, 0.7000330000, 1.0169900000, 1.4975800000");
+                    values("0.0267197000, 0.0321877000, 0.0432820000, 0.0662595000, 0.1141470000, 0.2159900000, 0.4322140000, 0.8931330000", \
+                    "0.0302109000, 0.0355915000, 0.0466689000, 0.0697883000, 0.1179020000, 0.2199560000, 0.4363460000, 0.8972500000", \
+                    "0.0385782000, 0.0437154000, 0.0545681000, 0.0775822000, 0.1258190000, 0.2280990000, 0.4447210000, 0.9058510000", \
+                    "0.0526506000, 0.0597194000, 0.0720982000, 0.0946797000, 0.1426820000, 0.2450160000, 0.4618390000, 0.9232320000", \
+                    "0.0713434000, 0.0816555000, 0.0997268000, 0.1296570000, 0.1786190000, 0.2804650000, 0.4972130000, 0.9587270000", \
+                    "0.0967827000, 0.1112570000, 0.1372310000, 0.1808740000, 0.2486580000, 0.3548320000, 0.5707260000, 1.0318500000", \
+                    "0.1343790000, 0.1535850000, 0.1888370000, 0.2504020000, 0.3488640000, 0.4976090000, 0.7239420000, 1.1833300000", \
+                    "0.1945370000, 0.2194330000, 0.2655010000, 0.3476330000, 0.4848690000, 0.7003300000, 1.0172000000, 1.4977500000");
                 }
                 fall_transition ("del_1_8_8") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("0.0098530500, 0.0128897000, 0.0192729000, 0.0329290000, 0.0619322000, 0.1240670000, 0.2562960000, 0.5382720000", \
-                    "0.0105168000, 0.0132186000, 0.0192781000, 0.0329442000, 0.0619417000, 0.1240730000, 0.2562980000, 0.5382730000", \
-                    "0.0152956000, 0.0173369000, 0.0221388000, 0.0338787000, 0.0619725000, 0.1240870000, 0.2562990000, 0.5382730000", \
-                    "0.0229440000, 0.0261554000, 0.0319864000, 0.0420400000, 0.0653139000, 0.1241380000, 0.2563130000, 0.5382840000", \
-                    "0.0355531000, 0.0401132000, 0.0481084000, 0.0615898000, 0.0838780000, 0.1327060000, 0.2564180000, 0.5383260000", \
-                    "0.0567157000, 0.0630317000, 0.0742252000, 0.0932002000, 0.1237020000, 0.1715670000, 0.2745920000, 0.5388170000", \
-                    "0.0931147000, 0.1020560000, 0.1177240000, 0.1442880000, 0.1867480000, 0.2533550000, 0.3551100000, 0.5750800000", \
-                    "0.1574350000, 0.1700740000, 0.1922470000, 0.2296890000, 0.2888050000, 0.3812750000, 0.5226740000, 0.7379740000");
+                    values("0.0099509800, 0.0129889000, 0.0193705000, 0.0330251000, 0.0620326000, 0.1241720000, 0.2564000000, 0.5384010000", \
+                    "0.0105833000, 0.0133123000, 0.0193804000, 0.0330401000, 0.0620388000, 0.1241720000, 0.2564080000, 0.5383910000", \
+                    "0.0153775000, 0.0174017000, 0.0222198000, 0.0339644000, 0.0620729000, 0.1241870000, 0.2564080000, 0.5383940000", \
+                    "0.0230602000, 0.0262450000, 0.0320674000, 0.0421025000, 0.0653878000, 0.1242400000, 0.2564140000, 0.5383930000", \
+                    "0.0356943000, 0.0402397000, 0.0482177000, 0.0616823000, 0.0839382000, 0.1327920000, 0.2565200000, 0.5384220000", \
+                    "0.0569213000, 0.0632316000, 0.0743720000, 0.0933315000, 0.1237810000, 0.1716350000, 0.2746800000, 0.5389140000", \
+                    "0.0934303000, 0.1023180000, 0.1179540000, 0.1444660000, 0.1868820000, 0.2534470000, 0.3551710000, 0.5751640000", \
+                    "0.1578460000, 0.1704550000, 0.1925440000, 0.2299240000, 0.2889820000, 0.3814040000, 0.5227580000, 0.7380310000");
                 }
                 related_pin : "A";
                 rise_transition ("del_1_8_8") {
                     index_1("0.0100000000, 0.0205000000, 0.0419000000, 0.0856000000, 0.1750000000, 0.3580000000, 0.7330000000, 1.5000000000");
                     index_2("0.0005000000, 0.0010700000, 0.0022700000, 0.0048400000, 0.0103000000, 0.0220000000, 0.0469000000, 0.1000000000");
-                    values("0.0242502000, 0.0316911000, 0.0473881000, 0.0810575000, 0.1526170000, 0.3059780000, 0.6323680000, 1.3284100000", \
-                    "0.0242327000, 0.0316914000, 0.0473930000, 0.0810614000, 0.1526180000, 0.3059790000, 0.6323680000, 1.3284100000", \
-                    "0.0265303000, 0.0328887000, 0.0474294000, 0.0810825000, 0.1526240000, 0.3059810000, 0.6323690000, 1.3284100000", \
-                    "0.0375426000, 0.0423775000, 0.0540413000, 0.0831085000, 0.1526290000, 0.3059840000, 0.6323730000, 1.3284100000", \
-                    "0.0543926000, 0.0621036000, 0.0756915000, 0.0996625000, 0.1589660000, 0.3060040000, 0.6323720000, 1.3284400000", \
-                    "0.0792380000, 0.0906198000, 0.1103430000, 0.1427900000, 0.1955480000, 0.3207870000, 0.6324420000, 1.3284600000", \
-                    "0.1166890000, 0.1321820000, 0.1607900000, 0.2088020000, 0.2820360000, 0.3971730000, 0.6632370000, 1.3289800000", \
-                    "0.1799550000, 0.1997080000, 0.2369670000, 0.3038670000, 0.4117380000, 0.5729960000, 0.8181770000, 1.3878900000");
+                    values("0.0244925000, 0.0319293000, 0.0476317000, 0.0812993000, 0.1528590000, 0.3062210000, 0.6326130000, 1.3286600000", \
+                    "0.0244667000, 0.0319350000, 0.0476378000, 0.0813044000, 0.1528590000, 0.3062190000, 0.6326120000, 1.3286500000", \
+                    "0.0267467000, 0.0331082000, 0.0476762000, 0.0813251000, 0.1528690000, 0.3062240000, 0.6326120000, 1.3286600000", \
+                    "0.0377222000, 0.0425241000, 0.0542374000, 0.0833122000, 0.1528800000, 0.3062240000, 0.6326160000, 1.3286600000", \
+                    "0.0546595000, 0.0623472000, 0.0758903000, 0.0998286000, 0.1591650000, 0.3062560000, 0.6326090000, 1.3286800000", \
+                    "0.0796788000, 0.0909802000, 0.1106360000, 0.1430160000, 0.1957090000, 0.3210050000, 0.6326930000, 1.3287100000", \
+                    "0.1172480000, 0.1327100000, 0.1611800000, 0.2090950000, 0.2822570000, 0.3973440000, 0.6634500000, 1.3292200000", \
+                    "0.1805670000, 0.2003610000, 0.2374960000, 0.3042960000, 0.4120710000, 0.5732010000, 0.8183480000, 1.3880900000");
                 }
                 timing_sense : "negative_unate";
                 timing_type : "combinational";

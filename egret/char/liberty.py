@@ -4,6 +4,7 @@ import math
 from egret import spec
 from egret.cells import POWER
 from egret.char import corners as cc
+from egret.char.logic import COMB
 from egret.tech import row
 
 TPL = "del_1_{n}_{m}"
@@ -131,33 +132,59 @@ def max_capacitance(ads):
     cap = cc.LOADS[-1]
     for ad in ads:
         for kind in ("rise_transition", "fall_transition"):
-            for s, vals in zip(cc.SLEWS, ad.tables[kind]):
+            for s, vals in zip(cc.SLEWS, ad.tables.get(kind, ())):
                 if s <= limit:
                     cap = min(cap, crossing(cc.LOADS, vals, limit))
     return math.floor(cap / step + 1e-9) * step
 
 
+def power_group(pd):
+    lines = ["            internal_power () {"]
+    lines += table("fall_power", PTPL, pd.tables["fall_power"])
+    lines += [f'                related_pin : "{pd.pin}";']
+    lines += table("rise_power", PTPL, pd.tables["rise_power"])
+    if pd.when:
+        lines += [f'                when : "{pd.when}";']
+    return lines + ["            }"]
+
+
+def scalar(kind, value, ind="                "):
+    return [f'{ind}{kind} ("scalar") {{', f'{ind}    values("{num(value)}");', f"{ind}}}"]
+
+
+def timing_group(ad):
+    """hd's order; a three_state_disable group's transitions are scalar 0, as hd's."""
+    tpl, a = TPL.format(n=len(cc.SLEWS), m=len(cc.LOADS)), ad.arc
+
+    def entry(k):
+        return table(k, tpl, ad.tables[k]) if k in ad.tables else scalar(k, 0.0)
+    lines = ["            timing () {"]
+    for k in ("cell_fall", "cell_rise", "fall_transition"):
+        lines += entry(k)
+    lines += [f'                related_pin : "{a.pin}";']
+    lines += entry("rise_transition")
+    if a.sdf_cond:
+        lines += [f'                sdf_cond : "{a.sdf_cond}";']
+    lines += [f'                timing_sense : "{a.sense}";',
+              f'                timing_type : "{a.kind}";']
+    if a.kind == COMB and a.when:
+        lines += [f'                when : "{a.when}";']
+    return lines + ["            }"]
+
+
 def output_pin(o, d):
-    tpl = TPL.format(n=len(cc.SLEWS), m=len(cc.LOADS))
     ads = [a for a in d.arcs if a.arc.out == o]
     lines = [f'        pin ("{o}") {{', '            direction : "output";',
              f'            function : "({d.cell.function[o]})";']
-    for ad in ads:
-        lines += ["            internal_power () {"]
-        lines += table("fall_power", PTPL, ad.tables["fall_power"])
-        lines += [f'                related_pin : "{ad.arc.pin}";']
-        lines += table("rise_power", PTPL, ad.tables["rise_power"])
-        lines += ["            }"]
+    for pd in d.power:
+        if pd.out == o:
+            lines += power_group(pd)
     lines += [f"            max_capacitance : {num(max_capacitance(ads))};",
               '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";']
+    if o in d.cell.three_state:
+        lines += [f'            three_state : "{d.cell.three_state[o]}";']
     for ad in ads:
-        lines += ["            timing () {"]
-        for k in ("cell_fall", "cell_rise", "fall_transition"):
-            lines += table(k, tpl, ad.tables[k])
-        lines += [f'                related_pin : "{ad.arc.pin}";']
-        lines += table("rise_transition", tpl, ad.tables["rise_transition"])
-        lines += [f'                timing_sense : "{ad.arc.sense}";',
-                  '                timing_type : "combinational";', "            }"]
+        lines += timing_group(ad)
     return lines + ["        }"]
 
 

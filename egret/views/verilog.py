@@ -1,6 +1,16 @@
 """Verilog model per cell, hd's style: celldefine, power pins under USE_POWER_PINS,
-a functional body and a specify block whose (rise, fall) delays are read from the
-cell's tt Liberty at the stated slew and load (corners.VIEW_*), never typed."""
+a functional body and a specify block whose delays are read from the cell's tt
+Liberty at the stated slew and load (corners.VIEW_*), never typed.
+
+Specify paths, one per Liberty timing group (or pair):
+- combinational: `(A => Y) = (rise, fall);`, with `if (<when>)` when the group has one;
+- three_state_enable + three_state_disable of one pin: the six-delay form
+  `(TE => Z) = (01, 10, 0z, z1, 1z, z0);` = (enable rise, enable fall, disable rise
+  (0->Z), enable rise, disable fall (1->Z), enable fall).  Icarus honours all six
+  (and state-dependent `if` paths) with -gspecify.
+A table is read at VIEW_LOAD plus the output pin's own `capacitance` when the
+Liberty gives one (a three-state output): the total net capacitance STA looks up.
+"""
 import re
 from pathlib import Path
 
@@ -10,8 +20,10 @@ from egret.char.check import within
 from egret.char.logic import tokens
 
 OPS = {"!": "~", "&": "&", "*": "&", "|": "|", "+": "|", "^": "^", "(": "(", ")": ")"}
-SPEC = re.compile(r"\((\w+) => (\w+)\) = \(([-\d.]+), ([-\d.]+)\);")
+SPEC = re.compile(r"^\s*(?:if \((.+)\) )?\((\w+) => (\w+)\) = \(([-\d., ]+)\);", re.M)
 TOL = 0.5e-3     # ns: the model writes ns to 3 decimals, so rounding moves a delay 0.5 ps at most
+ENABLE, DISABLE = "three_state_enable", "three_state_disable"
+SIX = "(01, 10, 0z, z1, 1z, z0)"
 
 
 def expr(fn):
@@ -33,15 +45,36 @@ def lib_file(libdir, cell, corner=cc.VIEW_CORNER):
     return Path(libdir) / cell.family / f"{cell.name}__{corner}.lib"
 
 
+def view_load(pin):
+    """The net capacitance (pF) a table of output `pin` (a Liberty group) is read at."""
+    return cc.VIEW_LOAD + float(pin.attrs.get("capacitance", 0))
+
+
+def _rise_fall(t, load):
+    return tuple(lp.table(t.one(k)).at(cc.VIEW_SLEW, load) for k in ("cell_rise", "cell_fall"))
+
+
 def delays(cell, libdir):
-    """{(pin, out): (rise, fall)} ns from the Liberty at VIEW_SLEW, VIEW_LOAD."""
+    """{(condition, pin, out): delays ns} from the Liberty at VIEW_SLEW and the view load;
+    condition is the Verilog form of the group's `when` ('' without); delays are
+    (rise, fall), or the six of a three-state pin (module docstring)."""
     g = lp.read(lib_file(libdir, cell))
     out = {}
     for o in cell.outputs:
-        for t in lp.cell(g, cell.name).one("pin", o).find("timing"):
-            pin = t.attrs["related_pin"]
-            r, f = (lp.table(t.one(k)).at(cc.VIEW_SLEW, cc.VIEW_LOAD) for k in ("cell_rise", "cell_fall"))
-            out[(pin, o)] = (r, f)
+        pin = lp.cell(g, cell.name).one("pin", o)
+        load, tri = view_load(pin), {}
+        for t in pin.find("timing"):
+            kind = t.attrs.get("timing_type", "combinational")
+            key = (expr(t.attrs["when"]) if "when" in t.attrs else "", t.attrs["related_pin"], o)
+            if kind in (ENABLE, DISABLE):
+                tri.setdefault(key, {})[kind] = _rise_fall(t, load)
+                continue
+            if key in out:
+                raise ValueError(f"{cell.name}: two {key[1]} -> {o} arcs without a `when` apart")
+            out[key] = _rise_fall(t, load)
+        for key, d in tri.items():
+            (er, ef), (dr, df) = d[ENABLE], d[DISABLE]
+            out[key] = (er, ef, dr, er, df, ef)
     return out
 
 
@@ -53,6 +86,19 @@ def ports(cell):
     return [",\n".join(sig), "`ifdef USE_POWER_PINS", "    ,", ",\n".join(pwr), "`endif"]
 
 
+def assign(cell, o):
+    fn = expr(cell.function[o])
+    if o in cell.three_state:
+        return f"    assign {o} = {expr(cell.three_state[o])} ? 1'bz : {fn};"
+    return f"    assign {o} = {fn};"
+
+
+def path(key, d):
+    cond, p, o = key
+    head = f"if ({cond}) " if cond else ""
+    return f"        {head}({p} => {o}) = ({', '.join(f'{x:.3f}' for x in d)});"
+
+
 def model(cell, libdir):
     guard = cell.name.upper() + "_V"
     head = [f"// {cell.name}: written by egret/views/verilog.py, do not edit.",
@@ -60,29 +106,34 @@ def model(cell, libdir):
             "`default_nettype none", "`celldefine", f"module {cell.name} ("]
     body = [");"]
     if cell.logic:
-        body += [f"    assign {o} = {expr(cell.function[o])};" for o in cell.outputs]
+        d = delays(cell, libdir)
+        body += [assign(cell, o) for o in cell.outputs]
         body += [f"    // (rise, fall) ns: {cc.VIEW_CORNER} Liberty at input slew {cc.VIEW_SLEW} ns,"
-                 f" load {cc.VIEW_LOAD} pF", "    specify"]
-        body += [f"        ({p} => {o}) = ({r:.3f}, {f:.3f});"
-                 for (p, o), (r, f) in delays(cell, libdir).items()]
-        body += ["    endspecify"]
+                 f" load {cc.VIEW_LOAD} pF"]
+        if any(len(v) == 6 for v in d.values()):
+            body += [f"    // six delays {SIX}: enable rise, enable fall, disable 0->z,"
+                     " enable rise, disable 1->z, enable fall"]
+        body += ["    specify", *(path(k, v) for k, v in d.items()), "    endspecify"]
     tail = ["endmodule", "`endcelldefine", "`default_nettype wire", f"`endif  // {guard}", ""]
     return "\n".join(head + ports(cell) + body + tail)
 
 
 def specify(text):
-    """{(pin, out): (rise, fall)} written in a model's specify block."""
-    return {(m[1], m[2]): (float(m[3]), float(m[4])) for m in SPEC.finditer(text)}
+    """{(condition, pin, out): delays} written in a model's specify block."""
+    return {(m[1] or "", m[2], m[3]): tuple(float(x) for x in m[4].split(","))
+            for m in SPEC.finditer(text)}
 
 
 def mismatches(cell, text, libdir):
-    """[(arc, written, from Liberty)] where a written (rise, fall) delay is more than TOL
-    from the Liberty's (a difference of exactly TOL passes)."""
+    """[(path, written, from Liberty)] where a path is missing or extra, has another
+    number of delays, or one delay is more than TOL from the Liberty's (a difference
+    of exactly TOL passes)."""
     want = delays(cell, libdir)
     got = specify(text)
     bad = [(k, got.get(k), want.get(k)) for k in set(want) ^ set(got)]
     for k in set(want) & set(got):
-        if not all(within(abs(a - b), TOL) for a, b in zip(got[k], want[k])):
+        same = len(got[k]) == len(want[k])
+        if not (same and all(within(abs(a - b), TOL) for a, b in zip(got[k], want[k]))):
             bad.append((k, got[k], want[k]))
     return bad
 
@@ -97,4 +148,3 @@ def build(outdir, libdir=None, cells=CELLS):
         p.write_text(model(c, libdir))
         out.append(p)
     return out
-

@@ -62,11 +62,40 @@ Where the outputs land:
   derivation), rule numbers named after their rules (`rules.py`), GDS layers from the
   kit's tech file (`layers.py`), and the laygo2 technology (`laygo2_tech/`: site and li1
   pin grids, nfet/pfet templates).
-- `egret/layout/` one generator per cell family, building a laygo2 `Design`.
+- `egret/layout/` the row generator (`rowgen.py`) and one description per logic cell
+  (`inv.py`, `mux2.py`, `einvp.py`); the tap and the fills have small generators of their
+  own.  Each gives a laygo2 `Design`.
 - `egret/views/` LEF, Verilog and datasheet writers; `egret/char/` ngspice benches and the
   Liberty writer; `egret/signoff/` DRC, LVS, extraction, XOR, planted faults, the block.
 - `cells/<family>/` hand-written CDL and the committed views; `block/` the routed test
   block; `tests/` the sign-off, in CI stage order; `UNMET.md` figures not met yet.
+
+## The row generator
+
+A logic cell is a `rowgen.Desc`: its poly lines left to right (x, the gate net over the n
+row and over the p row), the diffusion strips of each row (nets between the lines,
+contacted unless the net starts with `_`; a strip's own width), the poly contacts in the
+band (`Pad`), horizontal poly (`Bar`: a low bar just above the n diffusion, a high jog just
+below the p diffusion), li1 and met1 wires, mcons and the pin boxes.  `rowgen.draw` puts a
+laygo2 device instance per gate on the `poly` grid, joins the shared diffusion, draws every
+licon and its li1 (run on to the rail for VGND/VPWR), npc over the pads, the frame, wells
+and implants.  Adding a cell is one description, one hand-written CDL and one entry in
+`egret/cells.py`.
+
+What the 2.38 um row leaves (measured with both DRC decks on the three cells):
+
+- One band of poly contacts, licons from 1.015 to 1.185 um (licon.14 above the n diffusion,
+  licon.9 below the psdm edge): pads at least 0.48 um apart (0.27 um of poly each, poly.2),
+  and a pad's li1 0.34 um (centre to centre) from any li1 that crosses the band.
+- A line whose gate nets differ over the two rows (a transmission gate, einvp_1's TE/TEB)
+  stops in the band: its n part on a low bar, its p part on a high jog.  Both fit only with
+  0.66 um between the diffusions, so such a cell's n row is at most 0.58 um wide.
+- li1 crosses the band only beside the pads; no horizontal li1 track is left over the
+  diffusions, so a net with three or more places in a row (an AOI's shared nodes) runs on
+  met1, over the n row (y 0.51) or the p row (y 1.81), which LEF writes as OBS.  Pins
+  stay on li1 with a free mcon site in the band.
+- Two p straps side by side need li.5's enclosure above and below, which a 0.67 um pfet
+  with two licons cannot give under the VPWR li1: such cells draw 0.63 um pfets.
 
 ## Where laygo2 is not used
 
@@ -107,5 +136,16 @@ LU.2 and LU.3 (Magic's error box is the derived 0.36 um gap).
 Liberty: 8 x 8 tables (hd's ranges; hd's 7 x 7 spacing left lookups 5.5% off a simulation
 at ff), `max_capacitance` per pin and corner by spec.yaml's rule, tt/ss/ff corners from
 spec.yaml. Two checks do not share the characterizer's code: plain SPICE decks in
-`tests/cases/bench/` per Liberty entry type, and the characterizer run on the kit's own hd
-inv_1 netlist against hd's Liberty (`tests/test_19b_calibration.py`).
+`tests/cases/bench/<cell>/` per arc and Liberty entry type, and the characterizer run on the
+kit's own hd inv_1, mux2_1 and einvp_1 netlists against hd's Liberty
+(`tests/test_19b_calibration.py`, `tests/test_19c_calibration_mux_einv.py`; what misses
+stands in UNMET.md).
+
+Three-state arcs (einvp_1), as `egret/char/bench.py` and the plain decks measure them:
+`three_state_enable` from TE's 50% to Z's 50%, Z having been driven to the opposite level
+and left floating on its load; `three_state_disable` from TE's 50% to the moment the current
+Z drives into a source holding it 10% of VDD off its rail falls to half its driven value
+(load independent, so the table repeats along the load axis; transitions are scalar 0).
+The disable 0 -> Z delay is negative at slow TE slews: the n stack's current halves before
+TE reaches 50%.  S -> X of mux2_1 is written as hd does, one arc per sense, each with the
+`when` and `sdf_cond` of its side state.
