@@ -1,7 +1,8 @@
 """Liberty: every committed file (each cell, tap and fill included, at each corner of
 spec.yaml) is what characterization of the RC-extracted layout gives now, group by group
-and attribute by attribute; inv_1's tables agree with a fresh simulation between index
-points; OpenSTA and Yosys read every file.  Each comparison is planted just past its
+and attribute by attribute; every logic cell's combinational tables agree with a fresh
+simulation between index points; OpenSTA and Yosys read every file without an error or a
+warning.  Each comparison is planted just past its
 limits (it must fail) beside the case just inside them (it must pass)."""
 import re
 import subprocess
@@ -15,6 +16,7 @@ from egret.cells import BY_NAME, CELLS, TAP
 from egret.char import check, corners as cc, libparse as lp
 
 INV = BY_NAME["egret_sc__inv_1"]
+LOGIC = [c for c in CELLS if c.logic]
 OFF = (0.25, 0.015)          # ns, pF: mid-cell (in log) between index points 5-6 of both axes
 NEAR = (0.015, 0.0008)       # ns, pF: between index points 1-2, where delays are short
 # The planted halving: the table corner below-left of OFF, so OFF's lookup sees it.
@@ -37,9 +39,10 @@ def fresh(gds_dir, work):
 
 @pytest.fixture(scope="module")
 def offsim(fresh, work):
-    spice = char.spice_path(work / "run", INV)
-    return {c.name: check.simulate_point(INV, spice, c, *OFF, work / "off" / c.name)
-            for c in cc.CORNERS}
+    """{(cell, corner): {(pin, out, kind, when): ns}} simulated at OFF."""
+    return {(cell.name, c.name): check.simulate_point(cell, char.spice_path(work / "run", cell),
+                                                      c, *OFF, work / "off" / cell.name / c.name)
+            for cell in LOGIC for c in cc.CORNERS}
 
 
 def set_value(text, kind, i, j, v):
@@ -63,21 +66,27 @@ def test_committed_equals_regenerated(fresh, cell, corner):
 
 
 @pytest.mark.parametrize("corner", [c.name for c in cc.CORNERS])
-def test_tables_match_offgrid_simulation(offsim, corner):
-    sim = offsim[corner]
+@pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
+def test_tables_match_offgrid_simulation(offsim, cell, corner):
+    sim = offsim[cell.name, corner]
     assert {k[2] for k in sim} == set(check.TIME_GROUPS)
-    assert check.against_sim(committed(corner), INV.name, sim, *OFF) == []
+    assert check.against_sim(committed(corner, cell), cell.name, sim, *OFF) == []
 
 
-def test_halved_delay_is_caught(offsim, fresh, work):
+@pytest.mark.parametrize("cell", LOGIC, ids=lambda c: c.name)
+def test_halved_delay_is_caught(offsim, fresh, work, cell):
+    """The first timing group's cell_fall halved at the corner below-left of OFF: the
+    regeneration check and the off-grid simulation both catch it, and only it."""
     kind, i, j = FAULT
-    src = committed(TT)
-    v = lp.arc_table(lp.read(src), INV.name, "Y", kind, "A").values[i][j]
-    bad = planted(work, "halved", set_value(src.read_text(), kind, i, j, v / 2))
+    src = committed(TT, cell)
+    g = lp.cell(lp.read(src), cell.name).one("pin", cell.outputs[0]).find("timing")[0]
+    pin, when = g.attrs["related_pin"], g.attrs.get("when", "")
+    v = lp.table(g.one(kind)).values[i][j]
+    bad = planted(work, f"halved_{cell.name}", set_value(src.read_text(), kind, i, j, v / 2))
     assert check.compare(src, bad) != []
-    assert check.compare(bad, char.lib_path(fresh, INV, TT)) != []
-    miss = check.against_sim(bad, INV.name, offsim[TT], *OFF)
-    assert [k for k, _, _ in miss] == [("A", "Y", "cell_fall")]
+    assert check.compare(bad, char.lib_path(fresh, cell, TT)) != []
+    miss = check.against_sim(bad, cell.name, offsim[cell.name, TT], *OFF)
+    assert [k for k, _, _ in miss] == [(pin, cell.outputs[0], "cell_fall", when)]
 
 
 # --- every attribute and group, not only numbers --------------------------------------
@@ -236,21 +245,24 @@ def yosys(lib):
                           text=True, stdin=subprocess.DEVNULL)
 
 
+def quiet(p):
+    """A tool run that neither failed nor said a word of error or warning."""
+    text = (p.stdout + p.stderr).lower()
+    return p.returncode == 0 and "error" not in text and "warning" not in text
+
+
 def readable(lib, work):
     s, y = sta(lib, work), yosys(lib)
-    return (s.returncode == 0 and "Error" not in s.stdout + s.stderr
-            and f"u2/Y ({INV.name})" in s.stdout and "slack (MET)" in s.stdout
-            and y.returncode == 0 and "ERROR" not in y.stdout + y.stderr)
+    return (quiet(s) and f"u2/Y ({INV.name})" in s.stdout and "slack (MET)" in s.stdout
+            and quiet(y))
 
 
 def loads(lib, work):
-    """OpenSTA and Yosys read the file without an error (any cell, no design)."""
+    """OpenSTA and Yosys read the file without an error or a warning (no design)."""
     (work / "read.tcl").write_text(f"read_liberty {lib}\n")
     s = subprocess.run(["sta", "-no_init", "-exit", str(work / "read.tcl")],
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    y = yosys(lib)
-    return (s.returncode == 0 and "Error" not in s.stdout + s.stderr
-            and y.returncode == 0 and "ERROR" not in y.stdout + y.stderr)
+    return quiet(s) and quiet(yosys(lib))
 
 
 @pytest.mark.parametrize("corner", [c.name for c in cc.CORNERS])
@@ -262,6 +274,19 @@ def test_sta_and_yosys_read_it(fresh, work, corner):
 @pytest.mark.parametrize("cell,corner", PAIRS, ids=[f"{c.name}-{k}" for c, k in PAIRS])
 def test_every_file_loads(work, cell, corner):
     assert loads(committed(corner, cell), work)
+
+
+EINV = BY_NAME["egret_sc__einvp_1"]
+
+
+@pytest.mark.parametrize("old,new", [('related_pin : "TE"', 'related_pin : "TX"'),
+                                     ('three_state : "!TE"', 'three_state : "!TQ"')])
+def test_warning_is_refused(work, old, new):
+    """einvp_1 with an arc, or its three_state, on a pin it lacks: OpenSTA only warns."""
+    text = committed(TT, EINV).read_text()
+    assert old in text
+    bad = planted(work, f"warns_{new.split()[0]}", text.replace(old, new, 1))
+    assert not loads(bad, work)
 
 
 def test_truncated_liberty_is_refused(work):

@@ -63,6 +63,22 @@ def test_planted_missing_cell_is_caught(res, name):
     assert not placed(text, name)
 
 
+def cell_warnings(log):
+    """Warning lines of a tool's log that name one of our cells."""
+    return [x for x in log.splitlines() if "warning" in x.lower() and "egret_sc__" in x]
+
+
+@pytest.mark.parametrize("log", ["openroad.log", "synth.log"])
+def test_tools_say_nothing_of_our_cells(res, log):
+    assert cell_warnings((WORK / log).read_text()) == []
+
+
+def test_planted_cell_warning_is_caught():
+    line = "[WARNING ORD-0001] cell egret_sc__einvp_1 has no timing"
+    assert cell_warnings(f"ok\n{line}\n") == [line]
+    assert cell_warnings("[WARNING DRT-0349] LEF58_ENCLOSURE for layer mcon\n") == []
+
+
 def test_sta_reports_a_path_through_our_cell(res):
     assert set(res.timing) == set(spec.corners())
     for t in res.timing.values():

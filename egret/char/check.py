@@ -75,14 +75,16 @@ def compare(ref, new):
 
 
 def simulate_point(cell, spice, corner, slew, load, run):
-    """{(related pin, out, table kind): ns} simulated at one (slew, load)."""
+    """{(related pin, out, table kind, when): ns} of every combinational arc simulated
+    at one (slew, load), in one ngspice run."""
+    arcs_ = arcs(cell)
+    res = bench.simulate(cell, spice, cell.name, corner,
+                         [bench.Vector(a, slew, load) for a in arcs_], Path(run))
     out = {}
-    for a in arcs(cell):
-        res = bench.simulate(cell, spice, cell.name, corner, [bench.Vector(a, slew, load)],
-                             Path(run) / f"{a.pin}_{a.out}")
+    for k, a in enumerate(arcs_):
         for tag, e in zip((1, 2), edges(a)):
-            out[(a.pin, a.out, f"cell_{e}")] = res[("R", 0, f"d{tag}")] * 1e9
-            out[(a.pin, a.out, f"{e}_transition")] = res[("R", 0, f"t{tag}")] * 1e9
+            out[(a.pin, a.out, f"cell_{e}", a.when)] = res[("R", k, f"d{tag}")] * 1e9
+            out[(a.pin, a.out, f"{e}_transition", a.when)] = res[("R", k, f"t{tag}")] * 1e9
     return out
 
 
@@ -90,8 +92,9 @@ def against_sim(lib, cellname, sim, slew, load):
     """[(key, simulated, table)] where the table's interpolation misses the simulation."""
     g = lp.read(lib)
     bad = []
-    for (pin, out, kind), s in sim.items():
-        t = lp.arc_table(g, cellname, out, kind, pin).at(slew, load)
+    for key, s in sim.items():
+        pin, out, kind, *when = key
+        t = lp.arc_table(g, cellname, out, kind, pin, *when).at(slew, load)
         if not within(abs(t - s), max(SIM_REL * abs(s), SIM_ABS)):
-            bad.append(((pin, out, kind), s, t))
+            bad.append((key, s, t))
     return bad

@@ -127,12 +127,14 @@ def cell(lib, name):
     return lib.one("cell", name)
 
 
-def arc_table(lib, cellname, out, kind, related=None):
-    """Table `kind` (cell_rise, rise_transition, rise_power, ...) of `out`'s arc."""
+def arc_table(lib, cellname, out, kind, related=None, when=None):
+    """Table `kind` (cell_rise, rise_transition, rise_power, ...) of `out`'s arc; with
+    `when`, of the group with that condition ("" for none)."""
     pin = cell(lib, cellname).one("pin", out)
     group = "internal_power" if kind.endswith("_power") else "timing"
     for g in pin.find(group):
-        if related is None or g.attrs.get("related_pin") == related:
+        if (related is None or g.attrs.get("related_pin") == related) and \
+                (when is None or g.attrs.get("when", "") == when):
             return table(g.one(kind))
     raise KeyError(f"{cellname}/{out}: no {kind}")
 
