@@ -97,6 +97,16 @@ What the 2.38 um row leaves (measured with both DRC decks on the three cells):
 - Two p straps side by side need li.5's enclosure above and below, which a 0.67 um pfet
   with two licons cannot give under the VPWR li1: such cells draw 0.63 um pfets.
 
+A 24-transistor TGFF in this form (the plan for the next issue, not yet drawn): 12 poly
+lines, left to right the clock buffer CLK -> CLKB -> CLKD (two full lines sharing VGND and
+VPWR), the D inverter, the master transmission gate (n CLKB / p CLKD), the master's
+inverter and its clocked keeper (a full MB line and a CLKD/CLKB line), the slave gate
+(CLKD / CLKB), the slave's inverter and keeper, the output inverter.  Four lines change
+net between the rows, so four low bars and four high jogs; CLKB rides the n-row met1 track
+and CLKD the p-row one the whole length, dropping to each clocked line's pad; M, MB, S and
+Q cross the band on li1 beside their own pads.  Sixteen pads at 0.48 um put it near 17
+sites against the 14-site goal.
+
 ## Where laygo2 is not used
 
 laygo2 0.6.9 builds each cell (`Design`, `UserDefinedTemplate` nfet/pfet, placement and
