@@ -1,5 +1,5 @@
 """mux2_1's planted faults shared by the LVS test and the function check: its data input and
-select exchanged, and its pm met1 cut open."""
+select exchanged (in the layout's labels, or in a copy of the CDL), and its pm met1 cut open."""
 from egret.cells import BY_NAME
 from egret.layout import mux2
 from egret.tech import rules as r
@@ -17,3 +17,27 @@ def pm_gap(short=0.0):
     h = r.MET1_WIDTH / 2
     return ((round(x0 + pad, 3), round(mux2.P_M1 - h + short, 3)),
             (round(x1 - pad, 3), round(mux2.P_M1 + h, 3)))
+
+
+def rewrite(cdl, out, fix):
+    """A copy of `cdl` with fix(words) applied to each device card (X lines)."""
+    lines = cdl.read_text().splitlines()
+    for i, x in enumerate(lines):
+        words = x.split()
+        if words[:1] and words[0][:1].upper() == "X":
+            lines[i] = " ".join(fix(words))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def swapped(cdl, out, a, b, dev=None):
+    """A copy of `cdl` with nets a and b exchanged on the terminals of its device cards (of
+    `dev` only, if given); the .SUBCKT port list stays."""
+    swap = {a: b, b: a}
+
+    def fix(w):
+        if dev not in (None, w[0]):
+            return w
+        return [w[0], *(swap.get(n, n) for n in w[1:5]), *w[5:]]
+    return rewrite(cdl, out, fix)

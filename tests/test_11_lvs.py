@@ -23,7 +23,7 @@ from concurrent.futures import ThreadPoolExecutor
 import gdstk
 import pytest
 
-from muxfaults import SWAP, pm_gap
+from muxfaults import SWAP, pm_gap, rewrite, swapped
 
 from egret import kit
 from egret.cells import BY_NAME, CELLS, TAP
@@ -50,35 +50,11 @@ def devices(cdl):
             if c and c[0][:1].upper() == "X" and W.search(" ".join(c))}
 
 
-def rewrite(cdl, out, fix):
-    """A copy of `cdl` with fix(words) applied to each device card (X lines)."""
-    lines = cdl.read_text().splitlines()
-    for i, x in enumerate(lines):
-        words = x.split()
-        if words[:1] and words[0][:1].upper() == "X":
-            lines[i] = " ".join(fix(words))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines) + "\n")
-    return out
-
-
 def scaled(cdl, out, dev, k):
     """A copy of `cdl` with device `dev`'s W times k."""
     def fix(w):
         return W.sub(lambda m: f"{m.group(1)}{float(m.group(2)) * k:.6g}", " ".join(w)).split() \
             if w[0] == dev else w
-    return rewrite(cdl, out, fix)
-
-
-def swapped(cdl, out, a, b, dev=None):
-    """A copy of `cdl` with nets a and b exchanged on the terminals of its device cards (of
-    `dev` only, if given); the .SUBCKT port list stays."""
-    swap = {a: b, b: a}
-
-    def fix(w):
-        if dev not in (None, w[0]):
-            return w
-        return [w[0], *(swap.get(n, n) for n in w[1:5]), *w[5:]]
     return rewrite(cdl, out, fix)
 
 

@@ -5,14 +5,15 @@ one rail and then the other, sits at that rail while disabled (its leakage is pr
 
 Planted, each must fail: inv_1 without its nfet; a model with another function; einvp_1
 taken for an always-driving inverter; mux2_1 with A0 and S exchanged in a copy of the
-layout's labels, and with pm's met1 cut open; and a sample just past 10% of VDD from its
-rail is a miss while one just inside is not."""
+layout's labels and, separately, in a copy of its CDL (the CDL itself follows), and with
+pm's met1 cut open; and a sample just past 10% of VDD from its rail is a miss while one
+just inside is not."""
 import dataclasses
 import re
 
 import pytest
 
-from muxfaults import SWAP, pm_gap
+from muxfaults import SWAP, pm_gap, swapped
 
 from egret.cells import BY_NAME, CELLS
 from egret.char import corners as cc, follow, logic
@@ -111,6 +112,17 @@ def test_mux_fault_fails_function(gds_dir, work, fault):
         bad = faults.cut(src, MUX.name, d / f"{MUX.name}.gds", L.MET1, pm_gap())
     spice = extract.extract(bad, MUX.name, d / "ext", MUX)
     assert follow.follow(MUX, spice, FIRST, d / "follow") != []
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["cdl", "cdl_swapped"])
+def test_mux_cdl_swap_fails_function(work, swap):
+    """The hand CDL itself follows the model; a copy with A0 and S exchanged on its device
+    terminals does not."""
+    d = work / f"cdl_{swap}"
+    cdl = MUX.path(".cdl")
+    if swap:
+        cdl = swapped(cdl, d / f"{MUX.name}.cdl", *SWAP)
+    assert bool(follow.follow(MUX, cdl, FIRST, d / "follow")) == swap
 
 
 def ideal(cell, corner, pull=None):
