@@ -21,7 +21,6 @@ from egret.tech import row, rules as r
 from egret.tech.laygo2_tech import contacts, load_grids, load_templates, nm
 
 POLY_LO = round(row.NDIFF_BOT - r.POLY_ENDCAP, 3)         # a gate's bottom end
-LI_HALF = r.LI1_WIDTH / 2
 
 
 @dataclass(frozen=True)
@@ -152,7 +151,7 @@ def diffusion(dsn, desc, split, kind, strip):
     frame.rect(dsn, "diff", first, y0, last, y1)
     mos = load_templates()["nfet" if kind == "n" else "pfet"]
     grid = load_grids()["poly"]
-    for k, li in enumerate(strip.lines):
+    for li in strip.lines:
         line = desc.lines[li]
         inst = mos.generate(name=f"M{kind.upper()}{li}", params=dict(w=w, y=y0, gate=True))
         inst.xy = grid[grid.mn([nm(line.x - r.POLY_WIDTH / 2), 0])]
