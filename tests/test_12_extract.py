@@ -67,14 +67,29 @@ def test_follows_model(samples, cell, corner):
         assert follow.misses(cell, corner, got, p) == [], f"pull {p}"
 
 
+OFF_LIMIT = 1e-6     # A: more than this into a disabled output is a driver left on, a fight
+
+
+def fights(cur):
+    """Held outputs that draw more than OFF_LIMIT: not really switched off."""
+    return [k for k, i in cur.items() if abs(i) > OFF_LIMIT]
+
+
 @pytest.mark.parametrize("corner", cc.CORNERS, ids=lambda c: c.name)
 def test_disabled_output_leakage(spices, corner, work):
-    """Reported, not a limit: the current a disabled einvp_1 output draws held at each rail."""
+    """The current a disabled einvp_1 output draws held at each rail: printed (the figure),
+    and far below a driver's (the check)."""
     cur = follow.off_current(EINV, spices[EINV.name], corner, work / "off" / EINV.name)
     assert len(cur) == len(follow.off_states(EINV, "Z")) * 2
     for (o, st, held), i in sorted(cur.items()):
         print(f"{corner.name} {o} ({st}) held at {held}: {i * 1e12:.2f} pA into the pin")
-    assert all(abs(i) < 1e-6 for i in cur.values())     # a real off state, not a fight
+    assert fights(cur) == []
+
+
+@pytest.mark.parametrize("k,caught", [(1.01, True), (-1.01, True), (0.99, False), (-0.99, False)])
+def test_fight_limit(k, caught):
+    """A held output drawing just past OFF_LIMIT either way is caught; just inside is not."""
+    assert bool(fights({("Z", "!A&!TE", 0): k * OFF_LIMIT})) == caught
 
 
 def test_missing_nfet_is_caught(spices, work):
