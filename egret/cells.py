@@ -20,6 +20,8 @@ class Cell:
     hd_peer: str = ""                                # nearest sky130_fd_sc_hd cell
     clock: str = ""                                  # a flip-flop's clock pin (rising edge)
     next_state: str = ""                             # its Liberty ff next_state
+    clock_load: tuple = ()                           # a flop's (gates on CLK, on buffered
+                                                     # copies, buffer transistors): egret.clockload
 
     @property
     def dir(self):
@@ -57,8 +59,13 @@ CELLS += [Cell(PREFIX + f"fill_{n}", "fill", n, kind="CORE SPACER",
                hd_peer=f"sky130_fd_sc_hd__fill_{n}") for n in (1, 2)]
 # Flip-flops: Liberty ff ("IQ","IQ_N"), Q's function "IQ" (hd's form).
 TGFF = Cell(PREFIX + "tgff_1", "tgff", 24, ("CLK", "D"), ("Q",), {"Q": "IQ"},
-            hd_peer="sky130_fd_sc_hd__dfxtp_1", clock="CLK", next_state="D")
-SEQUENTIAL = [TGFF]
+            hd_peer="sky130_fd_sc_hd__dfxtp_1", clock="CLK", next_state="D",
+            clock_load=(2, 10, 4))
+# The adaptive-coupling flip-flop: four devices on CLK, no local clock buffer.
+ACFF = Cell(PREFIX + "acff_1", "acff", 26, ("CLK", "D"), ("Q",), {"Q": "IQ"},
+            hd_peer="sky130_fd_sc_hd__dfxtp_1", clock="CLK", next_state="D",
+            clock_load=(4, 0, 0))
+SEQUENTIAL = [TGFF, ACFF]
 CELLS += SEQUENTIAL
 BY_NAME = {c.name: c for c in CELLS}
 TAP = BY_NAME[PREFIX + "tap_1"]

@@ -1,7 +1,7 @@
-"""Runs the plain SPICE decks of tests/cases/bench/tgff_1/ (CLK -> Q, setup and hold,
-minimum pulse widths, clock energy and pin capacitances, D's and Q's energies, leakage
-per state and the supply energy per clock cycle of a rising-edge D flip-flop) on one
-netlist, one ngspice process per deck and corner.  Written apart from egret/char
+"""Runs the plain SPICE decks of a flip-flop's form (tests/cases/bench/dff/ for a rising-edge
+D flip-flop with pins CLK D Q: CLK -> Q, setup and hold, minimum pulse widths, clock energy
+and pin capacitances, D's and Q's energies, leakage per state and the supply energy per
+clock cycle) on one netlist, one ngspice process per deck and corner.  Written apart from egret/char
 (it must not import it): the decks do their own searches in their .control blocks.
 
 Measures come back in SI units (s, F, J, W), one list per measure with a figure per point
@@ -17,8 +17,12 @@ from egret import kit, spec
 from egret.signoff import extract
 from plainbench import JOBS, SPICEINIT, parse    # the logic cells' plain bench: same runner
 
-DECKS = Path(__file__).resolve().parent / "cases" / "bench" / "tgff_1"
-PORTS = ("CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR")   # the decks' subckt `tgff`
+BENCH = Path(__file__).resolve().parent / "cases" / "bench"
+SUBCKT = "dff"                                            # the decks' name for the cell
+PORTS = ("CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR")   # and its ports
+# A folder of decks per form of flop: the Cell fields its decks assume.
+FORMS = {"dff": {"clock": "CLK", "inputs": ("CLK", "D"), "outputs": ("Q",),
+                 "next_state": "D", "function": {"Q": "IQ"}}}
 # deck -> (its point vectors, its measures); the longest first, so that two processes
 # finish together
 DECK = {
@@ -58,9 +62,24 @@ class Points:
     cycle: tuple = ()
 
 
+def decks(cell):
+    """The folder of plain decks for `cell`'s form, holding every deck of DECK; a cell of
+    no known form, or a folder short of a deck, is refused naming the cell."""
+    for name, form in FORMS.items():
+        if all(getattr(cell, k) == v for k, v in form.items()):
+            d = BENCH / name
+            lack = [k for k in DECK if not (d / f"{k}.sp").is_file()]
+            if lack:
+                raise LookupError(f"{cell.name}: plain decks {d} lack {lack}")
+            return d
+    raise LookupError(f"{cell.name}: no plain decks for its form (clock {cell.clock!r}, "
+                      f"inputs {cell.inputs}, next_state {cell.next_state!r}) in {sorted(FORMS)}")
+
+
 def wrapper(top, ports):
-    """Subckt `tgff` in the decks' port order around `top` (ports bound by name)."""
-    return [f".subckt tgff {' '.join(PORTS)}", f"X0 {' '.join(ports)} {top}", ".ends tgff"]
+    """Subckt SUBCKT in the decks' port order around `top` (ports bound by name)."""
+    return [f".subckt {SUBCKT} {' '.join(PORTS)}", f"X0 {' '.join(ports)} {top}",
+            f".ends {SUBCKT}"]
 
 
 def corner_inc(c, spice, top, cload):
@@ -85,12 +104,12 @@ def pts_text(deck, points):
     return "\n".join(out + [""])
 
 
-def run_deck(deck, name, c, spice, top, points, rundir):
-    """{measure: [SI value per point]} of one deck at one corner."""
+def run_deck(deck, name, c, spice, top, points, rundir, src):
+    """{measure: [SI value per point]} of one deck (in folder `src`) at one corner."""
     pts = getattr(points, deck)
     d = Path(rundir) / name / deck
     d.mkdir(parents=True, exist_ok=True)
-    shutil.copy(DECKS / f"{deck}.sp", d / f"{deck}.sp")
+    shutil.copy(src / f"{deck}.sp", d / f"{deck}.sp")
     (d / ".spiceinit").write_text(SPICEINIT)
     (d / "corner.inc").write_text(corner_inc(c, spice, top, points.cload))
     (d / f"{deck}.pts").write_text(pts_text(deck, pts))
@@ -107,19 +126,20 @@ def run_deck(deck, name, c, spice, top, points, rundir):
     return {m: [got[f"{m}_{k}"] for k in range(len(pts))] for m in DECK[deck][1]}
 
 
-def run(spice, top, points, rundir, corners=None, only=None):
-    """{corner: {measure: [SI value per point]}} of every deck with points, on subckt
-    `top` of netlist `spice`, at every spec.yaml corner (or `corners`; `only` {deck:
-    [corner names]} keeps a deck to some of them)."""
+def run(cell, spice, points, rundir, corners=None, only=None):
+    """{corner: {measure: [SI value per point]}} of every deck with points, those of
+    `cell`'s form, on its subckt in netlist `spice`, at every spec.yaml corner (or
+    `corners`; `only` {deck: [corner names]} keeps a deck to some of them)."""
+    src, top = decks(cell), cell.name
     missing = set(PORTS) - set(extract.ports(spice, top))
     if missing:
         raise ValueError(f"{top} lacks ports {sorted(missing)}")
     corners = corners or spec.corners()
     only = only or {}
-    decks = [k for k in DECK if getattr(points, k)]
+    todo = [k for k in DECK if getattr(points, k)]
     with ThreadPoolExecutor(JOBS) as ex:
-        jobs = {(n, k): ex.submit(run_deck, k, n, c, spice, top, points, rundir)
-                for k in decks for n, c in corners.items() if n in only.get(k, corners)}
+        jobs = {(n, k): ex.submit(run_deck, k, n, c, spice, top, points, rundir, src)
+                for k in todo for n, c in corners.items() if n in only.get(k, corners)}
         out = {n: {} for n in corners}
         for (n, _), j in jobs.items():
             out[n].update(j.result())

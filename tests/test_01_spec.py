@@ -1,9 +1,11 @@
 """What the library actually uses, compared with spec.yaml: every committed Liberty header,
-the block's SDC, the STA derates, the OpenRCX rules per corner, the row and its LEF SITE.
+the block's SDC, the STA derates, the OpenRCX rules per corner, the row and its LEF SITE,
+and the flip-flop function check's margin point (spec.yaml flop.margin).
 
 Each reader takes a path (or a module-like object), so a planted copy is read the same way;
 each check returns its mismatches, and every planted copy just past the spec must give one.
 """
+import dataclasses
 import re
 import shutil
 from pathlib import Path
@@ -15,6 +17,7 @@ import libheader
 
 from egret import cells as lib
 from egret import kit, spec
+from egret.char import seqfollow as sf
 from egret.signoff import block
 from egret.tech import row
 
@@ -149,6 +152,94 @@ def test_liberty_compared_by_value_not_text(work):
     same.write_text(re.sub(r"(\d\.\d*?)0+\b", r"\g<1>0", src.read_text()))
     assert same.read_text() != src.read_text()
     assert not liberty_problems(same, LOGIC, CORNERS[1])
+
+
+# --- the flip-flop function check's margin point ----------------------------------------
+
+MARGIN_KEYS = ("name", "model", "vdd", "temp")
+
+
+def margin_deck(corner):
+    """The lines of the function check's deck (egret.char.seqfollow) at `corner`, for the
+    first flip-flop's hand CDL: what tests/test_35 runs at sf.margin()."""
+    flop = next(c for c in lib.CELLS if c.sequential)
+    return sf.deck(flop, flop.path(".cdl"), corner, sf.plan(flop))
+
+
+def margin_read(lines):
+    """{name, model, vdd, temp} a function-check deck runs at: its title's corner, the
+    models' section, the supply source and .temp."""
+    out = {"name": lines[0].split()[-1]}
+    for w in (x.split() for x in lines):
+        if w[:1] == [".lib"]:
+            out["model"] = w[-1]
+        elif w[:1] == [".temp"]:
+            out["temp"] = float(w[1])
+        elif w[:3] == ["Vpwr", "vpwr", "0"]:
+            out["vdd"] = float(w[3])
+    return out
+
+
+def margin_want():
+    m = spec.load()["flop"]["margin"]
+    return {k: float(m[k]) if k in ("vdd", "temp") else m[k] for k in MARGIN_KEYS}
+
+
+def margin_problems(lines):
+    return diff(margin_read(lines), margin_want())
+
+
+def margin_place(m):
+    """Where the margin stands against the corners: not a characterized corner, a corner's
+    model, below every supply that model is characterized at."""
+    vdds = [float(c["vdd"]) for c in spec.corners().values() if c["model"] == m["model"]]
+    out = [f"{m['name']} is a characterized corner"] if m["name"] in spec.corners() else []
+    out += [] if vdds else [f"model {m['model']} is no corner's"]
+    return out + [f"vdd {m['vdd']} not below {v}" for v in vdds if not m["vdd"] < v]
+
+
+def test_margin_deck_matches_spec():
+    assert not margin_problems(margin_deck(sf.margin()))
+
+
+def test_margin_name_says_its_values():
+    m = margin_want()
+    assert corner_name(m["model"], m["vdd"], m["temp"]) == m["name"]
+    assert not margin_place(m)
+
+
+MARGIN_PLANTS = {"vdd +0.01": ("vdd", lambda v: round(v + 0.01, 2)),
+                 "temp 25": ("temp", lambda v: 25.0),
+                 "model tt": ("model", lambda v: "tt"),
+                 "name of a corner": ("name", lambda v: CORNERS[1])}
+
+
+@pytest.mark.parametrize("plant", MARGIN_PLANTS)
+def test_planted_margin_deck_is_caught(plant):
+    """The deck at a Corner one step off spec.yaml's margin."""
+    key, change = MARGIN_PLANTS[plant]
+    bad = dataclasses.replace(sf.margin(), **{key: change(getattr(sf.margin(), key))})
+    assert margin_problems(margin_deck(bad))
+
+
+@pytest.mark.parametrize("key,value", [("temp", -39.0), ("vdd", 1.45)])
+def test_planted_margin_value_breaks_its_name(key, value):
+    m = {**margin_want(), key: value}
+    assert corner_name(m["model"], m["vdd"], m["temp"]) != m["name"]
+
+
+# the lowest supply the margin's model is characterized at
+LOW = min(float(c["vdd"]) for c in spec.corners().values()
+          if c["model"] == spec.load()["flop"]["margin"]["model"])
+
+
+@pytest.mark.parametrize("key,value,ok", [("vdd", round(LOW - 0.01, 2), True), ("vdd", LOW, False),
+                                          ("name", CORNERS[1], False), ("model", "xx", False)])
+def test_planted_margin_place(key, value, ok):
+    """Just inside: 10 mV under the lowest supply of the margin's model; past it: that
+    supply itself, a corner's name, a model no corner uses."""
+    m = {**margin_want(), key: value}
+    assert (margin_place(m) == []) == ok
 
 
 # --- the block's SDC ------------------------------------------------------------------

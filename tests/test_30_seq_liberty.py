@@ -1,4 +1,4 @@
-"""Liberty of the flip-flops (cells with `.sequential`: egret_sc__tgff_1), per corner, as
+"""Liberty of the flip-flops (egret.cells.SEQUENTIAL, every case per cell), per corner, as
 the library conftest.lib_dir characterized (the R+C extraction, one ngspice process per
 corner; each bisection's outcomes left beside its log).  Run alone with
 `--stage sequential`, so that lib_dir characterizes the flip-flops only.
@@ -26,15 +26,16 @@ from egret.cells import SEQUENTIAL
 from egret.char import check, corners as cc, libparse as lp, seq, seqcheck as sc, seqplan
 from egret.char.seqfig import Bisection
 
-FF = SEQUENTIAL[0]
 CORNERS = [c.name for c in cc.CORNERS]
 TT = CORNERS[0]
 PAIRS = [(c, k) for c in SEQUENTIAL for k in CORNERS]
 IDS = [f"{c.name}-{k}" for c, k in PAIRS]
 STEPS = seqplan.rule()[0]     # spec.yaml liberty.bisection_steps
+# Each flop in turn, for the planted copies of its committed tt file.
+EACH = pytest.mark.parametrize("cell", SEQUENTIAL, ids=lambda c: c.name)
 
 
-def committed(corner, cell=FF):
+def committed(cell, corner):
     return cell.path(f"__{corner}.lib")
 
 
@@ -51,15 +52,15 @@ def found(fresh):
     return {(c.name, k): seq.records(run, c, k) for c, k in PAIRS}
 
 
-def planted(work, name, text):
-    p = work / "planted" / f"{name}.lib"
+def planted(work, cell, name, text):
+    p = work / cell.name / "planted" / f"{name}.lib"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(text)
     return p
 
 
-def text(corner=TT):
-    return committed(corner).read_text()
+def text(cell, corner=TT):
+    return committed(cell, corner).read_text()
 
 
 def group_text(t, name):
@@ -76,7 +77,7 @@ def group_text(t, name):
 
 @pytest.mark.parametrize("cell,corner", PAIRS, ids=IDS)
 def test_committed_equals_regenerated(fresh, cell, corner):
-    assert check.compare(committed(corner, cell), char.lib_path(fresh, cell, corner)) == []
+    assert check.compare(committed(cell, corner), char.lib_path(fresh, cell, corner)) == []
 
 
 @pytest.mark.parametrize("cell,corner", PAIRS, ids=IDS)
@@ -126,9 +127,9 @@ def timed(lib, work, cell):
 
 @pytest.mark.parametrize("cell,corner", PAIRS, ids=IDS)
 def test_sta_and_yosys_read_it(fresh, work, cell, corner):
-    assert loads(committed(corner, cell), work)
+    assert loads(committed(cell, corner), work)
     assert loads(char.merged_path(fresh, corner), work)
-    p = timed(committed(corner, cell), work, cell)
+    p = timed(committed(cell, corner), work, cell)
     assert quiet(p), p.stdout + p.stderr
     for words in ("library setup time", "library hold time", "required pulse width"):
         assert words in p.stdout, words
@@ -142,24 +143,26 @@ WARNS = [
     ("template_undeclared", 'lu_table_template ("vio_', 'lu_table_template ("vix_')]
 
 
+@EACH
 @pytest.mark.parametrize("name,old,new", WARNS, ids=[w[0] for w in WARNS])
-def test_reader_warning_is_refused(work, name, old, new):
-    assert old in text()
-    assert not loads(planted(work, name, text().replace(old, new, 1)), work)
+def test_reader_warning_is_refused(cell, work, name, old, new):
+    assert old in text(cell)
+    assert not loads(planted(work, cell, name, text(cell).replace(old, new, 1)), work)
 
 
-def test_reformatted_copy_reads_quietly(work):
+@EACH
+def test_reformatted_copy_reads_quietly(cell, work):
     """The just-inside twin: other spacing and a comment, the same content."""
-    t = "/* reformatted */\n" + text().replace("    ", "  ")
-    p = planted(work, "reformatted", t)
-    assert loads(p, work) and check.compare(committed(TT), p) == []
+    t = "/* reformatted */\n" + text(cell).replace("    ", "  ")
+    p = planted(work, cell, "reformatted", t)
+    assert loads(p, work) and check.compare(committed(cell, TT), p) == []
 
 
 # --- form --------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("cell,corner", PAIRS, ids=IDS)
 def test_form(cell, corner):
-    assert sc.form_misses(lp.read(committed(corner, cell)), cell) == []
+    assert sc.form_misses(lp.read(committed(cell, corner)), cell) == []
 
 
 # (name, regex, replacement, a word every miss names)
@@ -200,30 +203,32 @@ FORM = [
 ]
 
 
+@EACH
 @pytest.mark.parametrize("name,pat,rep,word", FORM, ids=[f[0] for f in FORM])
-def test_form_fault_is_caught(work, name, pat, rep, word):
-    t, n = re.subn(pat, rep, text(), count=1, flags=re.S)
+def test_form_fault_is_caught(cell, work, name, pat, rep, word):
+    t, n = re.subn(pat, rep, text(cell), count=1, flags=re.S)
     assert n == 1
-    p = planted(work, f"form_{name}", t)
-    miss = sc.form_misses(lp.read(p), FF)
+    p = planted(work, cell, f"form_{name}", t)
+    miss = sc.form_misses(lp.read(p), cell)
     assert miss and all(word in m for m in miss), miss
     if "hair" not in name:        # a number 2e-10 off is inside the regeneration's 1%
-        assert check.compare(committed(TT), p) != []
+        assert check.compare(committed(cell, TT), p) != []
 
 
-def test_degrade_pct_hair_under_passes(work):
+@EACH
+def test_degrade_pct_hair_under_passes(cell, work):
     """Just inside the criterion's check (1e-9 of 10%): it passes."""
     t, n = re.subn(r'violation_delay_degrade_pct : 10\.0+;',
-                   'violation_delay_degrade_pct : 10.0000000005;', text())
+                   'violation_delay_degrade_pct : 10.0000000005;', text(cell))
     assert n == 3
-    assert sc.form_misses(lp.read(planted(work, "degrade_hair", t)), FF) == []
+    assert sc.form_misses(lp.read(planted(work, cell, "degrade_hair", t)), cell) == []
 
 
 # --- sizes and finite figures ----------------------------------------------------------
 
 @pytest.mark.parametrize("cell,corner", PAIRS, ids=IDS)
 def test_sizes(cell, corner):
-    assert sc.size_misses(lp.read(committed(corner, cell)), cell) == []
+    assert sc.size_misses(lp.read(committed(cell, corner)), cell) == []
 
 
 def table_span(t, pin, kind, nth=0):
@@ -275,42 +280,59 @@ SIZES = [("delay_slews_4", "Q", "cell_rise", 4, None, False),
          ("d_power_2", "D", "rise_power", 2, None, False)]
 
 
+@EACH
 @pytest.mark.parametrize("name,pin,kind,n1,n2,ok", SIZES, ids=[s[0] for s in SIZES])
-def test_table_size_limit(work, name, pin, kind, n1, n2, ok):
-    p = planted(work, f"size_{name}", keep(text(), pin, kind, n1, n2))
-    miss = sc.size_misses(lp.read(p), FF)
+def test_table_size_limit(cell, work, name, pin, kind, n1, n2, ok):
+    p = planted(work, cell, f"size_{name}", keep(text(cell), pin, kind, n1, n2))
+    miss = sc.size_misses(lp.read(p), cell)
     assert (miss == []) == ok, miss
 
 
-def test_constraint_sizes_are_the_least(work):
-    """Setup and hold are written at exactly the least sizes, so the copy just inside
-    their limits is the file itself (test_sizes); the pulse width's, denser about its knee
-    (seqplan.WSLEWS), is planted cut to the least (SIZES width_3)."""
-    c = lp.cell(lp.read(committed(TT)), FF.name)
-    for pin, kind in (("D", "setup_rising"), ("D", "hold_rising")):
-        (arc,) = lp.timing(c.one("pin", pin), kind)
+@EACH
+def test_constraint_sizes_are_the_least(cell, work):
+    """Setup and hold, denser than the least sizes (seqplan.CSLEWS holds the datasheet's
+    slew too), each cut to exactly the least: passes (the cuts one short fail: SIZES);
+    the pulse width's is planted cut to the least too (SIZES width_3)."""
+    c = lp.cell(lp.read(committed(cell, TT)), cell.name)
+    n1, n2 = sc.MIN_CONSTRAINT
+    for nth, kind in enumerate(("setup_rising", "hold_rising")):
+        (arc,) = lp.timing(c.one("pin", "D"), kind)
         idx, _ = lp.grid(arc.one("rise_constraint"))
-        assert [len(x) for x in idx] == list(sc.MIN_CONSTRAINT)
+        assert [len(x) for x in idx] >= list(sc.MIN_CONSTRAINT)
+    t = text(cell)
+    for nth in (0, 1):               # D's setup, then its hold
+        for kind in ("rise_constraint", "fall_constraint"):
+            t = keep(t, "D", kind, n1, n2, nth=nth)
+    p = planted(work, cell, "constraints_least", t)
+    cut = lp.cell(lp.read(p), cell.name)
+    for kind in ("setup_rising", "hold_rising"):
+        (arc,) = lp.timing(cut.one("pin", "D"), kind)
+        for g in ("rise_constraint", "fall_constraint"):
+            assert [len(x) for x in lp.grid(arc.one(g))[0]] == [n1, n2]
+    assert sc.size_misses(lp.read(p), cell) == []
 
 
-def test_values_not_filling_the_indices_fail(work):
-    t = text()
+@EACH
+def test_values_not_filling_the_indices_fail(cell, work):
+    t = text(cell)
     s, e = table_span(t, "Q", "cell_fall")
     g = t[s:e]
     cut = g[:g.rindex(', \\\n')] + ");\n" + g[g.rindex("}"):]     # the last row dropped
-    miss = sc.size_misses(lp.read(planted(work, "size_short_rows", t[:s] + cut + t[e:])), FF)
+    p = planted(work, cell, "size_short_rows", t[:s] + cut + t[e:])
+    miss = sc.size_misses(lp.read(p), cell)
     assert miss and all("do not fill" in m for m in miss), miss
 
 
+@EACH
 @pytest.mark.parametrize("value,ok", [("nan", False), ("inf", False), ("-inf", False),
                                       ("1e300", True)])
-def test_constraint_must_be_finite(work, value, ok):
-    s, e = table_span(text(), "D", "rise_constraint")
-    g = text()[s:e]
+def test_constraint_must_be_finite(cell, work, value, ok):
+    s, e = table_span(text(cell), "D", "rise_constraint")
+    g = text(cell)[s:e]
     v = g.index("values(") + len('values("')
     g = g[:v] + value + g[g.index(",", v):]
-    p = planted(work, f"finite_{value}", text()[:s] + g + text()[e:])
-    miss = sc.size_misses(lp.read(p), FF)
+    p = planted(work, cell, f"finite_{value}", text(cell)[:s] + g + text(cell)[e:])
+    miss = sc.size_misses(lp.read(p), cell)
     assert (miss == []) == ok, miss
 
 
@@ -318,7 +340,7 @@ def test_constraint_must_be_finite(work, value, ok):
 
 @pytest.mark.parametrize("cell,corner", PAIRS, ids=IDS)
 def test_width_bend_among_dense_points(cell, corner):
-    assert sc.bend_misses(lp.read(committed(corner, cell)), cell) == []
+    assert sc.bend_misses(lp.read(committed(cell, corner)), cell) == []
 
 
 def ramp(slew):
@@ -343,9 +365,9 @@ def with_widths(t, kind, idx, vals):
     return t[:s] + g + t[e:]
 
 
-def bend_planted(work, name, kind, idx, vals):
-    p = planted(work, f"bend_{kind}_{name}", with_widths(text(), kind, idx, vals))
-    return sc.bend_misses(lp.read(p), FF)
+def bend_planted(work, cell, name, kind, idx, vals):
+    p = planted(work, cell, f"bend_{kind}_{name}", with_widths(text(cell), kind, idx, vals))
+    return sc.bend_misses(lp.read(p), cell)
 
 
 WIDTH_TABLES = ["rise_constraint", "fall_constraint"]     # high pulse, low pulse
@@ -358,33 +380,36 @@ BENDS = [("at_its_limit", sc.BEND_POINTS, 0.0, True),
          ("one_point_past", sc.BEND_POINTS - 1, 0.0, False)]
 
 
+@EACH
 @pytest.mark.parametrize("kind", WIDTH_TABLES)
 @pytest.mark.parametrize("name,n,k,ok", BENDS, ids=[b[0] for b in BENDS])
-def test_width_bend_limit(work, kind, name, n, k, ok):
-    idx, _ = widths(text(), kind)
+def test_width_bend_limit(cell, work, kind, name, n, k, ok):
+    idx, _ = widths(text(cell), kind)
     top = ramp(idx[-n]) + k * sc.RECORD_TOL
-    miss = bend_planted(work, name, kind, idx, [max(top, ramp(x)) for x in idx])
+    miss = bend_planted(work, cell, name, kind, idx, [max(top, ramp(x)) for x in idx])
     assert (miss == []) == ok, miss
 
 
+@EACH
 @pytest.mark.parametrize("kind", WIDTH_TABLES)
 @pytest.mark.parametrize("n", range(1, sc.BEND_POINTS + 1))
 @pytest.mark.parametrize("k,ok", [(1.1, False), (-1.1, False), (0.9, True), (-0.9, True)])
-def test_width_at_the_ramp_limit(work, kind, n, k, ok):
+def test_width_at_the_ramp_limit(cell, work, kind, n, k, ok):
     """One of the last BEND_POINTS widths off its ramp by k RECORD_TOL (above: wider;
     below: narrower than a full-swing pulse)."""
-    idx, vals = widths(text(), kind)
+    idx, vals = widths(text(cell), kind)
     vals[-n] = ramp(idx[-n]) + k * sc.RECORD_TOL
-    miss = bend_planted(work, f"ramp_{n}_{k}", kind, idx, vals)
+    miss = bend_planted(work, cell, f"ramp_{n}_{k}", kind, idx, vals)
     assert (miss == []) == ok, miss
 
 
+@EACH
 @pytest.mark.parametrize("kind", WIDTH_TABLES)
 @pytest.mark.parametrize("n", [sc.BEND_POINTS, sc.BEND_POINTS - 1])
-def test_width_too_short_for_a_bend(work, kind, n):
+def test_width_too_short_for_a_bend(cell, work, kind, n):
     """A table of its last n points only: BEND_POINTS of them pass, one fewer fails."""
-    idx, vals = widths(text(), kind)
-    miss = bend_planted(work, f"last_{n}", kind, idx[-n:], vals[-n:])
+    idx, vals = widths(text(cell), kind)
+    miss = bend_planted(work, cell, f"last_{n}", kind, idx[-n:], vals[-n:])
     assert (miss == []) == (n >= sc.BEND_POINTS), miss
     assert all("no bend" in m for m in miss), miss
 
@@ -400,7 +425,7 @@ def test_bisections_inside_their_brackets(found, cell, corner):
 @pytest.mark.parametrize("cell,corner", PAIRS, ids=IDS)
 def test_liberty_constraints_are_the_bisections(found, cell, corner):
     got = found[(cell.name, corner)]
-    assert sc.record_misses(lp.read(committed(corner, cell)), cell, got) == []
+    assert sc.record_misses(lp.read(committed(cell, corner)), cell, got) == []
 
 
 def bis(trials, bottom=-1.0, top=1.0, floor=None):
@@ -454,20 +479,22 @@ def test_empty_bracket_fails():
     assert sc.bracket_misses([bis(([0, 1] * STEPS)[:STEPS], 1.0, 1.0)], STEPS) != []
 
 
-def test_records_limit(work, found):
+@EACH
+def test_records_limit(cell, work, found):
     """A Liberty constraint 0.9 RECORD_TOL off its bisection passes, 1.1 fails (the file's
     10 decimals round by 0.05 of it); a missing record fails."""
-    got = found[(FF.name, TT)]
+    got = found[(cell.name, TT)]
     b = next(x for x in got if x.key == "setup_rising.rise_constraint.0.0")
-    c = lp.cell(lp.read(committed(TT)), FF.name)
-    assert sc._entry(c, FF, b.key) == pytest.approx(b.value, abs=sc.RECORD_TOL)
+    c = lp.cell(lp.read(committed(cell, TT)), cell.name)
+    assert sc._entry(c, cell, b.key) == pytest.approx(b.value, abs=sc.RECORD_TOL)
     for off, ok in ((0.9, True), (-0.9, True), (1.1, False), (-1.1, False)):
         moved = dataclasses.replace(b, bottom=b.bottom + off * sc.RECORD_TOL,
                                     top=b.top + off * sc.RECORD_TOL)
         recs = [moved if x is b else x for x in got]
-        miss = sc.record_misses(lp.read(committed(TT)), FF, recs)
+        miss = sc.record_misses(lp.read(committed(cell, TT)), cell, recs)
         assert (miss == []) == ok, (off, miss)
-    assert sc.record_misses(lp.read(committed(TT)), FF, [x for x in got if x is not b]) != []
+    short = [x for x in got if x is not b]
+    assert sc.record_misses(lp.read(committed(cell, TT)), cell, short) != []
 
 
 @pytest.mark.parametrize("group,limit", [("rise_constraint", 2e-3), ("fall_constraint", 2e-3),

@@ -1,9 +1,10 @@
-"""Verilog model of the flip-flop (egret_sc__tgff_1) against its tt Liberty.
+"""Verilog model of each flip-flop (egret.cells.SEQUENTIAL, every case per cell) against
+its tt Liberty.
 
-Two Liberty files: ours (cells/tgff, with the committed model) and a stand-in, hd's
-dfxtp_1 group renamed to ours and cut into the scratch folder, whose negative holds and
-non-overlapping D rise/fall windows exercise the model's sampling (its model is
-generated there).
+Two Liberty files per flop: ours (cells/<family>, with the committed model) and a
+stand-in, hd's dfxtp_1 group renamed to ours and cut into the scratch folder, whose
+negative holds and non-overlapping D rise/fall windows exercise the model's sampling (its
+model is generated there).
 
 Checks: the committed model equals the regenerated one; the CLK -> Q path and every
 timing-check specparam is the Liberty's at the datasheet point within verilog.TOL (each
@@ -23,7 +24,7 @@ import subprocess
 import pytest
 
 from egret import kit
-from egret.cells import ROOT, TGFF
+from egret.cells import ROOT, SEQUENTIAL
 from egret.char import corners as cc, libparse as lp
 from egret.views import verilog
 
@@ -35,6 +36,8 @@ FOLLOW = (0, 0, 1, 1, 0, 1, 0)   # D per cycle: every transition 0->0, 0->1, 1->
 MOVE = 0.002       # ns: a planted limit or delay moved past the bench's STEP pair
 HD_LIB = "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 HD_FF = "sky130_fd_sc_hd__dfxtp_1"
+EACH = pytest.mark.parametrize("cell", SEQUENTIAL, ids=lambda c: c.name)
+CASES = [(c, k) for c in SEQUENTIAL for k in ("committed", "standin")]
 
 
 def group_span(text, start):
@@ -47,41 +50,43 @@ def group_span(text, start):
     raise ValueError("unclosed group")
 
 
-def standin(work):
-    """Liberty folder holding hd's dfxtp_1 group under our name, with hd's header."""
+def standin(work, cell):
+    """Liberty folder holding hd's dfxtp_1 group under the cell's name, with hd's header."""
     text = kit.hd(HD_LIB).read_text()
     head = text[:text.index("\n    cell (") + 1]
     s, e = group_span(text, text.index(f'cell ("{HD_FF}")'))
-    lib = verilog.lib_file(work / "standin", TGFF)
+    lib = verilog.lib_file(work / cell.name / "standin", cell)
     lib.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_text(head + "    " + text[s:e].replace(HD_FF, TGFF.name) + "\n}\n")
+    lib.write_text(head + "    " + text[s:e].replace(HD_FF, cell.name) + "\n}\n")
     return lib.parent.parent
 
 
-@pytest.fixture(scope="module", params=["committed", "standin"])
+@pytest.fixture(scope="module", params=CASES, ids=lambda x: f"{x[0].name}-{x[1]}")
 def case(request, work):
-    """(Liberty folder, model text)."""
-    if request.param == "committed":
+    """(cell, Liberty folder, model text) of each flop, committed and stand-in."""
+    cell, kind = request.param
+    if kind == "committed":
         views = ROOT / "cells"
-        return views, (views / TGFF.family / f"{TGFF.name}.v").read_text()
-    libdir = standin(work)
-    (v,) = verilog.build(work / "standin_v", libdir=libdir, cells=[TGFF])
-    return libdir, v.read_text()
+        return cell, views, (views / cell.family / f"{cell.name}.v").read_text()
+    libdir = standin(work, cell)
+    (v,) = verilog.build(work / cell.name / "standin_v", libdir=libdir, cells=[cell])
+    return cell, libdir, v.read_text()
 
 
-def test_committed_equals_regenerated(work):
+@EACH
+def test_committed_equals_regenerated(work, cell):
     views = ROOT / "cells"
-    (fresh,) = verilog.build(work / "v", libdir=views, cells=[TGFF])
-    assert (views / TGFF.family / f"{TGFF.name}.v").read_text() == fresh.read_text()
+    (fresh,) = verilog.build(work / cell.name / "v", libdir=views, cells=[cell])
+    assert (views / cell.family / f"{cell.name}.v").read_text() == fresh.read_text()
 
 
 # -- numbers -----------------------------------------------------------------------------
 
 def test_numbers_are_the_liberty(case):
-    libdir, text = case
+    cell, libdir, text = case
     got = verilog.written(text)
     assert set(got) == {"path", *verilog.CHECKS}
-    assert verilog.flop_mismatches(TGFF, text, libdir) == []
+    assert verilog.flop_mismatches(cell, text, libdir) == []
 
 
 def moved(text, name, i, ps):
@@ -115,11 +120,11 @@ def test_number_limit(case, ps, ok):
     """Planted: each figure in turn set to the Liberty's (unrounded) +- ps; only that one
     is reported, and only past TOL."""
     assert verilog.TOL == 0.5e-3
-    libdir, text = case
-    exact = unrounded(text, verilog.flop(TGFF, libdir))
-    assert verilog.flop_mismatches(TGFF, exact, libdir) == []
+    cell, libdir, text = case
+    exact = unrounded(text, verilog.flop(cell, libdir))
+    assert verilog.flop_mismatches(cell, exact, libdir) == []
     for name, i in FIGURES:
-        bad = verilog.flop_mismatches(TGFF, moved(exact, name, i, ps), libdir)
+        bad = verilog.flop_mismatches(cell, moved(exact, name, i, ps), libdir)
         assert [b[0] for b in bad] == ([] if ok else [name]), (name, i, bad)
 
 
@@ -149,12 +154,12 @@ def halved(text, pin, kind, table):
 def test_halved_table_fails(case, work, pin, kind, table, name):
     """Planted: one table halved in a copy of the Liberty; the model no longer matches,
     at that figure only."""
-    libdir, text = case
-    alt = work / "halved" / f"{kind}_{table}"
-    lib = verilog.lib_file(alt, TGFF)
+    cell, libdir, text = case
+    alt = work / cell.name / "halved" / f"{kind}_{table}"
+    lib = verilog.lib_file(alt, cell)
     lib.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_text(halved(verilog.lib_file(libdir, TGFF).read_text(), pin, kind, table))
-    assert [b[0] for b in verilog.flop_mismatches(TGFF, text, alt)] == [name]
+    lib.write_text(halved(verilog.lib_file(libdir, cell).read_text(), pin, kind, table))
+    assert [b[0] for b in verilog.flop_mismatches(cell, text, alt)] == [name]
 
 
 @pytest.mark.parametrize("check", ["$setuphold(posedge CLK, posedge D",
@@ -162,18 +167,18 @@ def test_halved_table_fails(case, work, pin, kind, table, name):
                                    "$width(posedge CLK", "$width(negedge CLK"])
 def test_check_without_its_specparam_fails(case, check):
     """Planted: a timing check with a number where its specparam belongs."""
-    libdir, text = case
+    cell, libdir, text = case
     line = next(x for x in text.splitlines() if check in x)
     bad = text.replace(line, re.sub(r"(setup|hold|width)_\w+", "0.1", line, count=1))
-    assert bad != text and verilog.flop_mismatches(TGFF, bad, libdir) != []
+    assert bad != text and verilog.flop_mismatches(cell, bad, libdir) != []
 
 
 def test_second_path_fails(case):
     """Planted: the CLK -> Q path written twice."""
-    libdir, text = case
+    cell, libdir, text = case
     line = verilog.EDGE.search(text)[0]
     bad = text.replace(line, line + "\n" + line.strip())
-    assert [b[0] for b in verilog.flop_mismatches(TGFF, bad, libdir)] == ["path"]
+    assert [b[0] for b in verilog.flop_mismatches(cell, bad, libdir)] == ["path"]
 
 
 # -- Icarus ------------------------------------------------------------------------------
@@ -269,10 +274,10 @@ class Bench:
         return "\n".join(lines + ["  end", "endmodule", ""])
 
 
-def bench(libdir):
+def bench(cell, libdir):
     """(testbench text, expected lines) from the Liberty's figures as the model rounds them."""
     f = {k: (tuple(round(x, 3) for x in v) if k == "path" else round(v, 3))
-         for k, v in verilog.flop(TGFF, libdir).items()}
+         for k, v in verilog.flop(cell, libdir).items()}
     b = Bench(f)
     b.follow()
     for check in ("setup", "hold"):
@@ -282,14 +287,14 @@ def bench(libdir):
     for level in ("high", "low"):
         for inside in (True, False):
             b.pulse(level, inside)
-    return b.text(TGFF.name), [f"R {tag} {v}" for _, tag, v in sorted(b.samples)]
+    return b.text(cell.name), [f"R {tag} {v}" for _, tag, v in sorted(b.samples)]
 
 
-def sim(libdir, text, work, flags=("-gspecify",)):
+def sim(cell, libdir, text, work, flags=("-gspecify",)):
     """[(expected, got)] lines of the bench that differ (empty: the model passes)."""
-    d = work / "iv"
+    d = work / cell.name / "iv"
     d.mkdir(parents=True, exist_ok=True)
-    tb, want = bench(libdir)
+    tb, want = bench(cell, libdir)
     (d / "tb.v").write_text(tb)
     (d / "model.v").write_text(text)
     exe = d / "tb.vvp"
@@ -302,21 +307,21 @@ def sim(libdir, text, work, flags=("-gspecify",)):
 
 
 def test_iverilog_follows_and_flags_violations(case, work):
-    libdir, text = case
-    assert sim(libdir, text, work) == []
+    cell, libdir, text = case
+    assert sim(cell, libdir, text, work) == []
 
 
 @pytest.mark.parametrize("name,i", FIGURES, ids=lambda x: str(x))
 @pytest.mark.parametrize("sign", [1, -1], ids=["later", "earlier"])
 def test_iverilog_moved_figure_fails(case, work, name, i, sign):
     """Planted: one path delay or limit MOVE ns off; the bench sees it."""
-    libdir, text = case
-    assert sim(libdir, moved(text, name, i, sign * MOVE * 1e3), work) != []
+    cell, libdir, text = case
+    assert sim(cell, libdir, moved(text, name, i, sign * MOVE * 1e3), work) != []
 
 
 def test_iverilog_without_specify_fails(case, work):
-    libdir, text = case
-    assert sim(libdir, text, work, flags=()) != []
+    cell, libdir, text = case
+    assert sim(cell, libdir, text, work, flags=()) != []
 
 
 @pytest.mark.parametrize("old,new", [
@@ -325,42 +330,46 @@ def test_iverilog_without_specify_fails(case, work):
     ("        IQ <= sample;", "        IQ <= ~sample;"),
 ], ids=["notifier_cut", "falling_edge", "inverted"])
 def test_iverilog_planted_model_fails(case, work, old, new):
-    libdir, text = case
+    cell, libdir, text = case
     assert text.count(old) == 1
-    assert sim(libdir, text.replace(old, new), work) != []
+    assert sim(cell, libdir, text.replace(old, new), work) != []
 
 
-def test_iverilog_sampling_at_the_edge_fails(work):
+@EACH
+def test_iverilog_sampling_at_the_edge_fails(work, cell):
     """Planted on the stand-in (holds below 0): D taken as it is at the CLK rise, so a D
     change just after a negative hold is captured; the bench sees it."""
-    libdir = standin(work)
-    f = verilog.flop(TGFF, libdir)
+    libdir = standin(work, cell)
+    f = verilog.flop(cell, libdir)
     assert min(f["hold_rise"], f["hold_fall"]) < 0
-    (v,) = verilog.build(work / "edge_v", libdir=libdir, cells=[TGFF])
+    (v,) = verilog.build(work / cell.name / "edge_v", libdir=libdir, cells=[cell])
     text = v.read_text()
     old = "            if (!done) sample = was[k];"
     assert text.count(old) == 1
-    assert sim(libdir, text.replace(old, ""), work) != []
+    assert sim(cell, libdir, text.replace(old, ""), work) != []
 
 
 def test_power_pins_compile(case, work):
-    libdir, text = case
-    (work / "pp.v").write_text(text)
-    subprocess.run(["iverilog", "-gspecify", "-DUSE_POWER_PINS", "-o", str(work / "pp.vvp"),
-                    str(work / "pp.v")], check=True, capture_output=True, text=True)
+    cell, libdir, text = case
+    d = work / cell.name
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "pp.v").write_text(text)
+    subprocess.run(["iverilog", "-gspecify", "-DUSE_POWER_PINS", "-o", str(d / "pp.vvp"),
+                    str(d / "pp.v")], check=True, capture_output=True, text=True)
 
 
 # -- the model's limits of form and its 1-D lookup -----------------------------------------
 
+@EACH
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("setup,hold,ok", [(0.0, 0.05, False), (0.001, 0.05, True),
                                            (0.05, -0.05, False), (0.05, -0.049, True)],
                          ids=["setup0", "setup1ps", "window0", "window1ps"])
-def test_sample_point_limits(work, edge, setup, hold, ok):
+def test_sample_point_limits(work, cell, edge, setup, hold, ok):
     """The model samples at or before the CLK rise: a D window with setup <= 0 or
     setup + hold <= 0 is refused, one 1 ps inside is written."""
     f = {k: round(v, 3) if k != "path" else v
-         for k, v in verilog.flop(TGFF, standin(work)).items()}
+         for k, v in verilog.flop(cell, standin(work, cell)).items()}
     f[f"setup_{edge}"], f[f"hold_{edge}"] = setup, hold
     if ok:
         assert verilog.sampled(f) is f
@@ -369,20 +378,21 @@ def test_sample_point_limits(work, edge, setup, hold, ok):
             verilog.sampled(f)
 
 
-def one_d(work, values=None):
+def one_d(work, cell, values=None):
     """The stand-in's min_pulse_width rise_constraint group (its values replaced)."""
-    c = lp.cell(lp.read(verilog.lib_file(standin(work), TGFF)), TGFF.name)
+    c = lp.cell(lp.read(verilog.lib_file(standin(work, cell), cell)), cell.name)
     g = verilog.arc(c.one("pin", "CLK"), "min_pulse_width", "CLK").one("rise_constraint")
     if values is not None:
         g.attrs["values"] = [", ".join(str(v) for v in values)]
     return g
 
 
-def test_one_d_lookup(work):
+@EACH
+def test_one_d_lookup(work, cell):
     """point() of a 1-D table is the straight line through the two index points around
     VIEW_SLEW (computed here); planted: the upper point of that segment moved changes it,
     a point outside the segment does not."""
-    g = one_d(work)
+    g = one_d(work, cell)
     xs, ys = lp.floats(g.attrs["index_1"][0]), lp.floats(g.attrs["values"][0])
     k = max(i for i in range(len(xs) - 1) if xs[i] <= cc.VIEW_SLEW)
     want = ys[k] + (cc.VIEW_SLEW - xs[k]) * (ys[k + 1] - ys[k]) / (xs[k + 1] - xs[k])
@@ -390,4 +400,5 @@ def test_one_d_lookup(work):
     for i, same in ((k + 1, False), (k + 2, True)):
         if i < len(ys):
             alt = [y + 0.1 * (n == i) for n, y in enumerate(ys)]
-            assert (verilog.point(one_d(work, alt)) == pytest.approx(want, rel=1e-12)) == same
+            got = verilog.point(one_d(work, cell, alt))
+            assert (got == pytest.approx(want, rel=1e-12)) == same

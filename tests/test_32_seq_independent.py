@@ -1,7 +1,8 @@
-"""Independent bench of the TGFF: the committed Liberty of egret_sc__tgff_1 at every
-spec.yaml corner against plain SPICE decks (tests/cases/bench/tgff_1/, run by
-tests/plainseq.py) that share no code with egret/char, on the R+C extraction of the cell's
-layout.
+"""Independent bench of every flip-flop (egret.cells.SEQUENTIAL, each case and fixture per
+cell): its committed Liberty at every spec.yaml corner against the plain SPICE decks of its
+form (tests/cases/bench/dff/ for a rising-edge D flip-flop, run by tests/plainseq.py; a
+flop of no known form fails naming itself and "decks") that share no code with
+egret/char, on the R+C extraction of the cell's layout.
 
 Figures, each within LIMIT of its deck, or within its floor where that is larger (ABS
 for a setup, hold or pulse width: those under ABS / LIMIT are held to ABS):
@@ -16,7 +17,8 @@ for a setup, hold or pulse width: those under ABS / LIMIT are held to ABS):
   rise_power and fall_power, each against the deck's energy of that edge less leakage,
   the mean of D = 0 and D = 1 (so their sum is the cycle's), at the first and last slew
   and VIEW_SLEW;
-- CLK's and D's pin capacitances, at the first slew.
+- CLK's and D's pin capacitances, at the first slew (CLK's the mean of D = 0 and D = 1,
+  D's with CLK low: the master takes D's charge then).
 The tables are read by bilinear lookup, along the axes their templates name; every
 figure above must be there.  The file must also say what the decks saw: a ff group
 clocked on CLK with next_state D, CLK a clock, each arc related to CLK and of its type
@@ -27,7 +29,9 @@ exchanged, each fact above wrong) must fail, and only where planted.  D's and Q'
 leakage and the datasheet's energies: tests/test_32b_seq_power.py.  egret.char is used to read the Liberty (libparse) and the
 datasheet point (corners) only.
 """
+import dataclasses
 import re
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -40,7 +44,7 @@ import libplant as plant
 import plainseq as ps
 from plainbench import char_modules
 from egret import spec
-from egret.cells import TGFF
+from egret.cells import SEQUENTIAL
 from egret.char import corners as cc, libparse as lp
 from egret.signoff import extract
 
@@ -49,7 +53,7 @@ TT, SS, FF = (next(n for n in CORNERS if spec.corners()[n]["model"] == m)
               for m in ("tt", "ss", "ff"))
 LIMIT = 0.10          # of the deck's figure
 ABS = 5e-12           # s: a constraint's floor (so one under 50 ps is held to 5 ps)
-CLK, D, Q = TGFF.clock, "D", TGFF.outputs[0]
+CLK, D, Q = "CLK", "D", "Q"            # the decks' pins (plainseq.PORTS)
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT = {"setup_rising": "setup", "hold_rising": "hold"}
 EDGE = {"rise_constraint": "rise", "fall_constraint": "fall"}
@@ -63,8 +67,8 @@ AXIS = {"input_net_transition": "rel", "input_transition_time": "rel",
         "total_output_net_capacitance": "load"}
 
 
-def committed(corner):
-    return TGFF.path(f"__{corner}.lib")
+def committed(cell, corner):
+    return cell.path(f"__{corner}.lib")
 
 
 # -- where the decks measure: the committed tt Liberty's index corners and the view point --
@@ -87,11 +91,11 @@ def ends(xs):
     return (xs[0], xs[-1])
 
 
-def points(path):
-    """plainseq.Points of the committed tt Liberty: its tables' corners and the view point
-    (the energy's first slew first: the pin capacitances are read there)."""
+def points(cell, path):
+    """plainseq.Points of `cell`'s committed tt Liberty: its tables' corners and the view
+    point (the energy's first slew first: the pin capacitances are read there)."""
     lib = lp.read(path)
-    c = lp.cell(lib, TGFF.name)
+    c = lp.cell(lib, cell.name)
     q = index(lib, arc(c, Q, "rising_edge").one("cell_rise"))
     s = index(lib, arc(c, D, "setup_rising").one("rise_constraint"))
     w = width_index(lib, c)
@@ -113,21 +117,28 @@ def width_index(lib, c):
     return ()
 
 
-@pytest.fixture(scope="module")
-def netlist(gds_dir, work):
-    """The R+C extraction of the TGFF's layout."""
-    return extract.extract(gds_dir / f"{TGFF.name}.gds", TGFF.name, work / "extract", TGFF)
+@pytest.fixture(scope="module", params=SEQUENTIAL, ids=lambda c: c.name)
+def cell(request):
+    """Each flip-flop in turn: every fixture below is its own."""
+    return request.param
 
 
 @pytest.fixture(scope="module")
-def pts():
-    return points(committed(TT))
+def netlist(cell, gds_dir, work):
+    """The R+C extraction of the cell's layout."""
+    return extract.extract(gds_dir / f"{cell.name}.gds", cell.name,
+                           work / cell.name / "extract", cell)
 
 
 @pytest.fixture(scope="module")
-def decks(netlist, pts, work):
+def pts(cell):
+    return points(cell, committed(cell, TT))
+
+
+@pytest.fixture(scope="module")
+def decks(cell, netlist, pts, work):
     """{corner: {measure: [SI per point]}}."""
-    return ps.run(netlist, TGFF.name, pts, work / "bench")
+    return ps.run(cell, netlist, pts, work / cell.name / "bench")
 
 
 # -- reading the Liberty -------------------------------------------------------------------
@@ -277,7 +288,9 @@ def rows_caps(c, u, meas):
     deck = {}
     for e in ("rise", "fall"):
         deck[(CLK, e)] = sum(meas[f"clk_{e}_capacitance_d{v}"][0] for v in (0, 1)) / 2
-        deck[(D, e)] = sum(meas[f"d_{e}_capacitance_clk{v}"][0] for v in (0, 1)) / 2
+        # D's with CLK low, the master following D (seqfig's convention): through the
+        # ACFF's master pass gate D drives M then, 6.6-9.3 fF against 2 with CLK high
+        deck[(D, e)] = meas[f"d_{e}_capacitance_clk0"][0]
     out = []
     for p in (CLK, D):
         a = c.one("pin", p).attrs
@@ -314,15 +327,15 @@ def structure(c):
     return bad
 
 
-def compare(path, corner, meas, pts):
-    """(rows, problems) of Liberty `path` against the decks of `corner`."""
+def compare(cell, path, corner, meas, pts):
+    """(rows, problems) of `cell`'s Liberty `path` against the decks of `corner`."""
     lib = lp.read(path)
-    c, u = lp.cell(lib, TGFF.name), units(lib)
+    c, u = lp.cell(lib, cell.name), units(lib)
     rows = (rows_clkq(lib, c, u, meas, pts) + rows_constraints(lib, c, u, meas, pts)
             + rows_widths(lib, c, u, meas, pts) + rows_energy(lib, c, u, meas, pts)
             + rows_caps(c, u, meas))
     bad = [r.key for r in rows if r.bad()] + structure(c)
-    bad += [("header", k, a, b) for k, a, b in libheader.problems(path, TGFF, corner)]
+    bad += [("header", k, a, b) for k, a, b in libheader.problems(path, cell, corner)]
     want = ({*TIMING} | {f"{k} {e}" for k in CONSTRAINT for e in EDGE}
             | {f"min_pulse_width {e}" for e in WIDTH}
             | {f"{CLK} {e}_power" for e in EDGE.values()}
@@ -331,15 +344,15 @@ def compare(path, corner, meas, pts):
     return rows, bad
 
 
-def misses(path, corner, meas, pts):
-    return compare(path, corner, meas, pts)[1]
+def misses(cell, path, corner, meas, pts):
+    return compare(cell, path, corner, meas, pts)[1]
 
 
 SHOWN = {"time": 1e12, "cap": 1e15, "energy": 1e15, "leak": 1e9}   # ps, fF, fJ, nW
 
 
-def table_text(path, corner, meas, pts):
-    rows, _ = compare(path, corner, meas, pts)
+def table_text(cell, path, corner, meas, pts):
+    rows, _ = compare(cell, path, corner, meas, pts)
     return rows_text(rows, f"plain decks vs {Path(path).name} (ps, fF, fJ; at: CLK slew ns, "
                            f"then load pF or D slew ns)")
 
@@ -357,14 +370,14 @@ def rows_text(rows, title):
 
 # -- planting faults into a copy ---------------------------------------------------------
 
-def planted(work, name, text, corner=TT):
-    p = work / "planted" / name / f"{TGFF.name}__{corner}.lib"
+def planted(work, cell, name, text, corner=TT):
+    p = work / cell.name / "planted" / name / f"{cell.name}__{corner}.lib"
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(text)
     return p
 
 
-def set_figure(text, row, rows, want):
+def set_figure(cell, text, row, rows, want):
     """`text` with row's figure moved to `want` (Liberty units), every other compared figure
     kept: the table entries the rows of that table read move by the least change that
     takes row's lookup to `want` and leaves the others' where they are."""
@@ -374,7 +387,7 @@ def set_figure(text, row, rows, want):
             rf"(\n\s*{entry} : )[-0-9.eE+]+;", rf"\g<1>{want:.10g};", x, count=1))
     pin, kind, n, tables, at = row.table
     lib = lp.parse_text(text)
-    g = lp.cell(lib, TGFF.name).one("pin", pin).find(kind)[n]
+    g = lp.cell(lib, cell.name).one("pin", pin).find(kind)[n]
     first = g.one(tables[0])
     same = [r for r in rows if r.table and r.table[:4] == row.table[:4]]
     reads = [weights(lib, first, r.table[4]) for r in same]
@@ -393,27 +406,59 @@ def set_figure(text, row, rows, want):
     return kitcal.in_group(text, kitcal.group_span(text, pin, kind, n), edit)
 
 
-def moved(path, row, rows, si, u):
+def moved(cell, path, row, rows, si, u):
     """Text of `path` with row's figure at SI value `si`."""
-    return set_figure(path.read_text(), row, rows, si / u[row.unit])
+    return set_figure(cell, path.read_text(), row, rows, si / u[row.unit])
 
 
-def new_misses(work, name, text, base, meas, pts, corner=TT):
-    return set(misses(planted(work, name, text, corner), corner, meas, pts)) - set(base)
+def new_misses(work, cell, name, text, base, meas, pts, corner=TT):
+    got = misses(cell, planted(work, cell, name, text, corner), corner, meas, pts)
+    return set(got) - set(base)
 
 
 # -- tests ---------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_committed_liberty_matches_plain_decks(decks, pts, corner):
-    print("\n" + table_text(committed(corner), corner, decks[corner], pts))
-    assert misses(committed(corner), corner, decks[corner], pts) == []
+def test_committed_liberty_matches_plain_decks(cell, decks, pts, corner):
+    path = committed(cell, corner)
+    print("\n" + table_text(cell, path, corner, decks[corner], pts))
+    assert misses(cell, path, corner, decks[corner], pts) == []
 
 
-def test_points_are_where_stated(pts):
+def test_decks_found(cell):
+    """The flop's form has its folder of decks (plainseq.decks), every deck in it."""
+    assert {p.stem for p in ps.decks(cell).glob("*.sp")} >= set(ps.DECK)
+
+
+@pytest.mark.parametrize("field,value", [("next_state", "!D"), ("clock", "CLKN"),
+                                         ("inputs", ("CLK", "D", "RESET_B"))])
+def test_decks_refused_for_another_form(field, value):
+    """Planted: a flop of another form (D inverted, another clock pin, a reset) has no
+    decks, and says so naming itself; the same cell unchanged has them."""
+    ok = SEQUENTIAL[0]
+    bad = dataclasses.replace(ok, name=f"{ok.name}_planted", **{field: value})
+    assert ps.decks(ok).is_dir()
+    with pytest.raises(LookupError, match=rf"{bad.name}: .*decks"):
+        ps.decks(bad)
+
+
+def test_decks_short_of_a_deck_refused(tmp_path, monkeypatch):
+    """Planted: the form's folder without one deck is refused, naming the cell and the deck."""
+    cell = SEQUENTIAL[0]
+    src = ps.decks(cell)
+    for f in src.glob("*.sp"):
+        if f.stem != "mpw":
+            (tmp_path / src.name).mkdir(exist_ok=True)
+            shutil.copy(f, tmp_path / src.name / f.name)
+    monkeypatch.setattr(ps, "BENCH", tmp_path)
+    with pytest.raises(LookupError, match=rf"{cell.name}: plain decks .* lack \['mpw'\]"):
+        ps.decks(cell)
+
+
+def test_points_are_where_stated(cell, pts):
     """The corners lie on every compared table's grid, the view point inside and off it."""
-    lib = lp.read(committed(TT))
-    c = lp.cell(lib, TGFF.name)
+    lib = lp.read(committed(cell, TT))
+    c = lp.cell(lib, cell.name)
     for g, corner_pts, view in (
             (arc(c, Q, "rising_edge").one("cell_rise"), pts.clkq[:4], pts.clkq[4]),
             (arc(c, D, "setup_rising").one("rise_constraint"), pts.setuphold[:4],
@@ -433,17 +478,17 @@ def small_or_ratio(row, fails):
 
 
 @pytest.mark.parametrize("fails", [True, False], ids=["past", "inside"])
-def test_each_figure_just_past_the_limit(decks, pts, work, fails):
+def test_each_figure_just_past_the_limit(cell, decks, pts, work, fails):
     """Every figure in turn moved to x1.11 / x0.89 of its deck (fails) or x1.09 / x0.91
     (passes); one held to its floor (a constraint under 50 ps) to the deck +-1.1 floor
     (fails, +-5.5 ps) or +-0.9 floor (passes)."""
-    meas, path = decks[TT], committed(TT)
-    rows, base = compare(path, TT, meas, pts)
+    meas, path = decks[TT], committed(cell, TT)
+    rows, base = compare(cell, path, TT, meas, pts)
     u = units(lp.read(path))
     for n, row in enumerate(rows):
         for k, si in enumerate(small_or_ratio(row, fails)):
-            text = moved(path, row, rows, si, u)
-            got = set(misses(planted(work, f"edge_{n}_{k}", text), TT, meas, pts))
+            text = moved(cell, path, row, rows, si, u)
+            got = set(misses(cell, planted(work, cell, f"edge_{n}_{k}", text), TT, meas, pts))
             assert (row.key in got) == fails, (row.key, si)
             assert got - {row.key} == set(base) - {row.key}, (row.key, si, got)
     kinds = {r.small for r in rows}
@@ -456,10 +501,10 @@ def group_values(text, pin, kind, n, entry):
     return s + a, s + b
 
 
-def test_setup_and_hold_exchanged_fail(decks, pts, work):
-    meas, path = decks[TT], committed(TT)
-    base, text = misses(path, TT, meas, pts), path.read_text()
-    c = lp.cell(lp.read(path), TGFF.name)
+def test_setup_and_hold_exchanged_fail(cell, decks, pts, work):
+    meas, path = decks[TT], committed(cell, TT)
+    base, text = misses(cell, path, TT, meas, pts), path.read_text()
+    c = lp.cell(lp.read(path), cell.name)
     (ns, _), = arcs(c, D, "setup_rising")
     (nh, _), = arcs(c, D, "hold_rising")
     for e in EDGE:
@@ -468,32 +513,33 @@ def test_setup_and_hold_exchanged_fail(decks, pts, work):
         va, vx = text[a:b], text[x:y]
         text = (text[:a] + vx + text[b:x] + va + text[y:]) if a < x else \
             (text[:x] + va + text[y:a] + vx + text[b:])
-    got = new_misses(work, "setup_hold_swapped", text, base, meas, pts)
+    got = new_misses(work, cell, "setup_hold_swapped", text, base, meas, pts)
     assert {k[0].split()[0] for k in got} == {"setup_rising", "hold_rising"}, got
 
 
-def test_ss_hold_in_ff_file_fails(decks, pts, work):
+def test_ss_hold_in_ff_file_fails(cell, decks, pts, work):
     """hold_rising of the ss file (where holds are longest: min for max) in the ff file."""
-    meas, path = decks[FF], committed(FF)
-    base, text, ss = misses(path, FF, meas, pts), path.read_text(), committed(SS).read_text()
-    n, = [n for n, _ in arcs(lp.cell(lp.read(path), TGFF.name), D, "hold_rising")]
+    meas, path = decks[FF], committed(cell, FF)
+    base, text = misses(cell, path, FF, meas, pts), path.read_text()
+    ss = committed(cell, SS).read_text()
+    n, = [n for n, _ in arcs(lp.cell(lp.read(path), cell.name), D, "hold_rising")]
     src = ss[slice(*kitcal.group_span(ss, D, "timing", n))]
     for e in EDGE:
         text = kitcal.in_group(text, kitcal.group_span(text, D, "timing", n),
                                lambda x: plant.copy_table(x, src, e))
-    got = new_misses(work, "ss_hold_in_ff", text, base, meas, pts, FF)
+    got = new_misses(work, cell, "ss_hold_in_ff", text, base, meas, pts, FF)
     assert got and {k[0].split()[0] for k in got} == {"hold_rising"}, got
 
 
-def test_clk_rise_and_fall_power_exchanged_fail(decks, pts, work):
+def test_clk_rise_and_fall_power_exchanged_fail(cell, decks, pts, work):
     """CLK's rise_power and fall_power exchanged: every CLK energy figure whose deck rise
     and fall a 10% check can tell apart (more than twice LIMIT between them) misses, and
     nothing else."""
-    meas, path = decks[TT], committed(TT)
-    base, text = misses(path, TT, meas, pts), path.read_text()
+    meas, path = decks[TT], committed(cell, TT)
+    base, text = misses(cell, path, TT, meas, pts), path.read_text()
     text = kitcal.in_group(text, kitcal.group_span(text, CLK, "internal_power", 0),
                            lambda x: plant.swap_tables(x, "rise_power", "fall_power"))
-    got = set(misses(planted(work, "clk_power_swapped", text), TT, meas, pts))
+    got = set(misses(cell, planted(work, cell, "clk_power_swapped", text), TT, meas, pts))
     deck = {e: [sum(meas[f"clk_{e}_energy_d{v}"][k] for v in (0, 1)) / 2
                 for k in range(len(pts.energy))] for e in ("rise", "fall")}
     need = {(f"{CLK} {e}_power", (s,)) for e in deck for k, s in enumerate(pts.energy)
@@ -505,14 +551,14 @@ def test_clk_rise_and_fall_power_exchanged_fail(decks, pts, work):
 
 
 @pytest.mark.parametrize("entry", TIMING)
-def test_clk_to_q_table_halved_fails(decks, pts, work, entry):
+def test_clk_to_q_table_halved_fails(cell, decks, pts, work, entry):
     """Q's table halved: every point of it misses, and nothing else."""
-    meas, path = decks[TT], committed(TT)
-    base, text = misses(path, TT, meas, pts), path.read_text()
-    n, = [n for n, _ in arcs(lp.cell(lp.read(path), TGFF.name), Q, "rising_edge")]
+    meas, path = decks[TT], committed(cell, TT)
+    base, text = misses(cell, path, TT, meas, pts), path.read_text()
+    n, = [n for n, _ in arcs(lp.cell(lp.read(path), cell.name), Q, "rising_edge")]
     text = kitcal.in_group(text, kitcal.group_span(text, Q, "timing", n),
                            lambda x: plant.scale_table(x, entry, 0.5))
-    got = set(misses(planted(work, f"halved_{entry}", text), TT, meas, pts))
+    got = set(misses(cell, planted(work, cell, f"halved_{entry}", text), TT, meas, pts))
     mine = {(entry, p) for p in pts.clkq}
     assert mine <= got and got - mine == set(base) - mine, got
 
@@ -538,23 +584,24 @@ STRUCTURE = [
 
 
 @pytest.mark.parametrize("case", STRUCTURE, ids=[s[0] for s in STRUCTURE])
-def test_structure_wrong_fails(decks, pts, work, case):
+def test_structure_wrong_fails(cell, decks, pts, work, case):
     name, pat, rep, kind = case
-    meas, path = decks[TT], committed(TT)
-    base = misses(path, TT, meas, pts)
+    meas, path = decks[TT], committed(cell, TT)
+    base = misses(cell, path, TT, meas, pts)
     text, n = re.subn(pat, rep, path.read_text(), count=1)
     assert n == 1, name
-    got = new_misses(work, f"structure_{name}", text, base, meas, pts)
+    got = new_misses(work, cell, f"structure_{name}", text, base, meas, pts)
     assert kind in {k[0] for k in got}, got
 
 
 @pytest.mark.parametrize("attr", ["nom_temperature", "nom_voltage"])
-def test_wrong_header_corner_fails(decks, pts, work, attr):
-    meas, path = decks[SS], committed(SS)
+def test_wrong_header_corner_fails(cell, decks, pts, work, attr):
+    meas, path = decks[SS], committed(cell, SS)
     c = spec.corners()[SS]
     wrong = c["temp"] + 1.0 if attr == "nom_temperature" else c["vdd"] + 0.01
     text = plant.set_attr(path.read_text(), attr, f"{wrong:.10f}")
-    got = new_misses(work, f"header_{attr}", text, misses(path, SS, meas, pts), meas, pts, SS)
+    base = misses(cell, path, SS, meas, pts)
+    got = new_misses(work, cell, f"header_{attr}", text, base, meas, pts, SS)
     assert [k[:2] for k in got] == [("header", attr)], got
 
 

@@ -1,6 +1,7 @@
-"""Independent bench of the TGFF's power: the committed Liberty of egret_sc__tgff_1 at
-every spec.yaml corner, and the energies and leakage of its datasheet, against plain SPICE
-decks (tests/cases/bench/tgff_1/ dpower, qpower, leak and cycle, run by tests/plainseq.py)
+"""Independent bench of every flip-flop's power (egret.cells.SEQUENTIAL, each case and
+fixture per cell): its committed Liberty at every spec.yaml corner, and the energies and
+leakage of its datasheet, against the plain SPICE decks of its form
+(tests/cases/bench/dff/ dpower, qpower, leak and cycle, run by tests/plainseq.py)
 that share no code with egret/char, on the R+C extraction of the cell's layout.  The
 Liberty convention (egret/char/seq.py): an edge's internal energy is what VPWR gives over
 its window less the leakage of the state after it and, where Q swings, less half C V^2
@@ -19,7 +20,9 @@ Figures, each within LIMIT of its deck or within its floor where that is larger:
   cycle against the cycle deck's supply energy a cycle at spec.yaml's flop period, less
   the leakage (the eight states' mean: 1e-4 of the figure) and, toggling, less the load's
   C V^2 / 2 a cycle -- D moving while CLK is low and, a second figure, while it is high
-  (FLOP_NOTE does not say which); and the average leakage.
+  (FLOP_NOTE does not say which); the average leakage; and, in the cell's column of the
+  flops side by side, the energy per cycle at 10% and 50% D activity against the decks'
+  held + a x (toggling with D moving while CLK is low - held).
 
 Floors.  An edge's energy is defined only up to the slow tail its window cuts off: the
 cell's nodes settle through subthreshold currents that decay as 1/t, so what a window
@@ -48,7 +51,7 @@ import libplant as plant
 import plainseq as ps
 import test_32_seq_independent as t32
 from egret import spec
-from egret.cells import TGFF
+from egret.cells import SEQUENTIAL
 from egret.char import corners as cc, libparse as lp
 from egret.signoff import extract
 
@@ -65,12 +68,18 @@ PAGE = {"d": f"{D} internal energy, {CLK} low, rise / fall (fJ)",
         "q": f"{CLK} to {Q}: internal energy, {Q} rise / fall (fJ)",
         "held": f"Clock energy per cycle, {D} held (fJ)",
         "toggling": f"Energy per cycle, {D} toggling every cycle (fJ)",
-        "leak": "Leakage, average (pW)"}
-PAGE_UNIT = {"d": 1e-15, "q": 1e-15, "held": 1e-15, "toggling": 1e-15, "leak": 1e-12}
+        "leak": "Leakage, average (pW)",
+        "act10": f"Energy per cycle, {D} activity 10% (fJ)",
+        "act50": f"Energy per cycle, {D} activity 50% (fJ)"}
+PAGE_UNIT = {"d": 1e-15, "q": 1e-15, "held": 1e-15, "toggling": 1e-15, "leak": 1e-12,
+             "act10": 1e-15, "act50": 1e-15}
+ACTIVITY = {"act10": 0.10, "act50": 0.50}     # the side-by-side table's D activities
 # (page row, which of its figures): D and Q by edge; the toggling figure twice, against D
 # moving while CLK is low and while it is high
+# and the side-by-side table's activity energies, in the cell's own column
 PAGE_ROWS = (("d", "rise"), ("d", "fall"), ("q", "rise"), ("q", "fall"), ("held", ""),
-             ("toggling", "CLK low"), ("toggling", "CLK high"), ("leak", ""))
+             ("toggling", "CLK low"), ("toggling", "CLK high"), ("leak", ""),
+             ("act10", ""), ("act50", ""))
 
 
 def vdd(corner):
@@ -101,11 +110,11 @@ def q_groups(c):
             if g.attrs.get("related_pin") == CLK]
 
 
-def points(path):
+def points(cell, path):
     """plainseq.Points of the committed tt Liberty: D's slews (first, VIEW_SLEW, last), Q's
     table corners and the datasheet point, the eight states, the datasheet's cycle."""
     lib = lp.read(path)
-    c = lp.cell(lib, TGFF.name)
+    c = lp.cell(lib, cell.name)
     ds = t32.index(lib, d_groups(c)[0].one("rise_power"))["rel"]
     (_, g), = q_groups(c)
     q = t32.index(lib, g.one("rise_power"))
@@ -117,21 +126,29 @@ def points(path):
                      cycle=((cc.VIEW_SLEW, cc.VIEW_LOAD, period),))
 
 
-@pytest.fixture(scope="module")
-def netlist(gds_dir, work):
-    """The R+C extraction of the TGFF's layout."""
-    return extract.extract(gds_dir / f"{TGFF.name}.gds", TGFF.name, work / "extract", TGFF)
+@pytest.fixture(scope="module", params=SEQUENTIAL, ids=lambda c: c.name)
+def cell(request):
+    """Each flip-flop in turn: every fixture below is its own."""
+    return request.param
 
 
 @pytest.fixture(scope="module")
-def pts():
-    return points(t32.committed(TT))
+def netlist(cell, gds_dir, work):
+    """The R+C extraction of the cell's layout."""
+    return extract.extract(gds_dir / f"{cell.name}.gds", cell.name,
+                           work / cell.name / "extract", cell)
 
 
 @pytest.fixture(scope="module")
-def decks(netlist, pts, work):
+def pts(cell):
+    return points(cell, t32.committed(cell, TT))
+
+
+@pytest.fixture(scope="module")
+def decks(cell, netlist, pts, work):
     """{corner: {measure: [SI per point]}}; the cycle deck at the datasheet's corner only."""
-    return ps.run(netlist, TGFF.name, pts, work / "bench", only={"cycle": [PAGE_CORNER]})
+    return ps.run(cell, netlist, pts, work / cell.name / "bench",
+                  only={"cycle": [PAGE_CORNER]})
 
 
 # -- the decks' figures in the Liberty's convention (SI) ----------------------------------
@@ -243,10 +260,10 @@ WANT = ({f"{D} {e}_power when {w}" for e in EDGES for w in WHEN}
         | {f"leakage {when_text(s)}" for s in STATES} | {"cell_leakage_power"})
 
 
-def compare(path, corner, meas, pts):
+def compare(cell, path, corner, meas, pts):
     """(rows, problems) of Liberty `path` against the decks of `corner`."""
     lib = lp.read(path)
-    c, u = lp.cell(lib, TGFF.name), t32.units(lib)
+    c, u = lp.cell(lib, cell.name), t32.units(lib)
     rows = (rows_d(lib, c, u, meas, pts) + rows_q(lib, c, u, meas, pts, vdd(corner))
             + rows_leak(c, u, meas))
     bad = [r.key for r in rows if r.bad()] + structure(c)
@@ -254,19 +271,35 @@ def compare(path, corner, meas, pts):
     return rows, bad
 
 
-def misses(path, corner, meas, pts):
-    return compare(path, corner, meas, pts)[1]
+def misses(cell, path, corner, meas, pts):
+    return compare(cell, path, corner, meas, pts)[1]
 
 
 # -- the datasheet -------------------------------------------------------------------------
 
-def page_figures(text):
-    """{label: [numbers of the page's own (first) column]}."""
-    out = {}
+def page_cells(text, name):
+    """[(line, its cells, the index of `name`'s column)] of every table row, each table's
+    column found by its header ("| Figure | <cell> | ...")."""
+    out, col = [], None
     for line in text.splitlines():
         cells = [x.strip() for x in line.strip().strip("|").split("|")]
-        if len(cells) >= 2:
-            out[cells[0]] = [float(x) for x in re.findall(r"-?\d+\.?\d*", cells[1])]
+        if not line.startswith("|") or len(cells) < 2 or set(cells[0]) <= set("-"):
+            continue
+        if cells[0] == "Figure":
+            col = cells.index(name) if name in cells else None
+        elif col is not None:
+            out.append((line, cells, col))
+    return out
+
+
+def page_figures(text, name):
+    """{label: [numbers of cell `name`'s column]}, from the first row of each label: the
+    cell's own table; a later table repeating a label (the flops side by side) adds only
+    the labels the first lacks (its activity energies), and set_page edits the same row."""
+    out = {}
+    for _, cells, col in page_cells(text, name):
+        if cells[0] not in out:
+            out[cells[0]] = [float(x) for x in re.findall(r"-?\d+\.?\d*", cells[col])]
     return out
 
 
@@ -281,14 +314,15 @@ def page_deck(meas, pts):
     held, low, high = cycle_energies(meas, v, cc.VIEW_LOAD)
     deck = {("d", e): d_energy(meas, k, e, 0) for e in EDGES}     # the page's "CLK low"
     deck |= {("q", e): q_energy(meas, kq, e, cc.VIEW_LOAD, v) for e in EDGES}
+    deck |= {(k, ""): held + a * (low - held) for k, a in ACTIVITY.items()}
     return deck | {("held", ""): held, ("toggling", "CLK low"): low,
                    ("toggling", "CLK high"): high,
                    ("leak", ""): sum(meas["leakage"]) / len(STATES)}
 
 
-def page_rows(text, meas, pts):
+def page_rows(cell, text, meas, pts):
     """The page's energies and leakage against the decks."""
-    fig, deck, out = page_figures(text), page_deck(meas, pts), []
+    fig, deck, out = page_figures(text, cell.name), page_deck(meas, pts), []
     for key, part in PAGE_ROWS:
         nums = fig.get(PAGE[key], [])
         i = EDGES.index(part) if part in EDGES else 0
@@ -299,18 +333,18 @@ def page_rows(text, meas, pts):
     return out
 
 
-def page_misses(text, meas, pts):
-    rows = page_rows(text, meas, pts)
+def page_misses(cell, text, meas, pts):
+    rows = page_rows(cell, text, meas, pts)
     want = {page_name(*r) for r in PAGE_ROWS}
     return ([r.key for r in rows if r.bad()]
             + [("no figure", n) for n in sorted(want - {r.name for r in rows})])
 
 
-def page_formula(lib_path):
+def page_formula(cell, lib_path):
     """J: FLOP_NOTE's toggling sum with D's "!CLK" group alone (what D moving costs at
     either CLK level: while CLK is high the master takes the new D at CLK's fall)."""
     lib = lp.read(lib_path)
-    c, u = lp.cell(lib, TGFF.name), t32.units(lib)
+    c, u = lp.cell(lib, cell.name), t32.units(lib)
     at = {"rel": cc.VIEW_SLEW}
     e = {(p, x): t32.lookup(lib, g.one(f"{x}_power"), a) * u["energy"]
          for p, g, a in ((CLK, t32.power(c)[0], at),
@@ -323,26 +357,27 @@ def page_formula(lib_path):
 
 # -- planting ------------------------------------------------------------------------------
 
-def moved(path, row, rows, si, u):
+def moved(cell, path, row, rows, si, u):
     """Text of `path` with row's figure at SI value `si`."""
     text = path.read_text()
     want = si / u[row.unit]
     if row.table is not None:
-        return t32.set_figure(text, row, rows, want)
+        return t32.set_figure(cell, text, row, rows, want)
     entry = ("cell_leakage_power" if row.name == "cell_leakage_power"
              else f"leakage[{row.name.split(' ', 1)[1]}]")
     s, e = plant.scalar_span(text, entry)
     return text[:s] + f"{want:.10g}" + text[e:]
 
 
-def new_misses(work, name, text, base, meas, pts, corner=TT):
-    return set(misses(t32.planted(work, name, text, corner), corner, meas, pts)) - set(base)
+def new_misses(work, cell, name, text, base, meas, pts, corner=TT):
+    got = misses(cell, t32.planted(work, cell, name, text, corner), corner, meas, pts)
+    return set(got) - set(base)
 
 
-def only_there(work, name, text, base, meas, pts, need, prefix):
+def only_there(work, cell, name, text, base, meas, pts, need, prefix):
     """Planted `text` misses every key of `need` (whether or not the committed file did)
     and differs from the committed file's misses only in figures named `prefix`."""
-    got = set(misses(t32.planted(work, name, text), TT, meas, pts))
+    got = set(misses(cell, t32.planted(work, cell, name, text), TT, meas, pts))
     mine = {k for k in got | set(base) if k[0].startswith(prefix)}
     assert need and need <= got, (need, got)
     assert got - mine == set(base) - mine, (got, base)
@@ -356,29 +391,31 @@ def apart(a, b):
 # -- tests ---------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_committed_liberty_matches_plain_decks(decks, pts, corner):
-    rows, bad = compare(t32.committed(corner), corner, decks[corner], pts)
-    print("\n" + t32.rows_text(rows, f"plain decks vs {t32.committed(corner).name} (fJ, nW; "
+def test_committed_liberty_matches_plain_decks(cell, decks, pts, corner):
+    path = t32.committed(cell, corner)
+    rows, bad = compare(cell, path, corner, decks[corner], pts)
+    print("\n" + t32.rows_text(rows, f"plain decks vs {path.name} (fJ, nW; "
                                      f"at: slew ns, then load pF)"))
     assert bad == []
 
 
-def test_datasheet_matches_plain_decks(decks, pts):
-    meas, text = decks[PAGE_CORNER], TGFF.path(".md").read_text()
+def test_datasheet_matches_plain_decks(cell, decks, pts):
+    meas, text = decks[PAGE_CORNER], cell.path(".md").read_text()
     held, low, high = cycle_energies(meas, vdd(PAGE_CORNER), cc.VIEW_LOAD)
-    print("\n" + t32.rows_text(page_rows(text, meas, pts), f"plain decks vs {TGFF.name}.md "
+    print("\n" + t32.rows_text(page_rows(cell, text, meas, pts), f"plain decks vs {cell.name}.md "
                                                             f"(fJ, nW)"))
     print(f"FLOP_NOTE's toggling sum with D's !CLK group only: "
-          f"{page_formula(t32.committed(PAGE_CORNER)) * 1e15:.2f} fJ; decks: D moving while "
+          f"{page_formula(cell, t32.committed(cell, PAGE_CORNER)) * 1e15:.2f} fJ; decks: D "
+          f"moving while "
           f"CLK is low {low * 1e15:.2f}, high {high * 1e15:.2f}; held {held * 1e15:.2f}")
-    assert page_misses(text, meas, pts) == []
+    assert page_misses(cell, text, meas, pts) == []
 
 
-def test_points_are_where_stated(pts):
+def test_points_are_where_stated(cell, pts):
     """Q's corners lie on its table's grid, the datasheet point inside and off it; D's
     slews are its index's ends and VIEW_SLEW."""
-    lib = lp.read(t32.committed(TT))
-    c = lp.cell(lib, TGFF.name)
+    lib = lp.read(t32.committed(cell, TT))
+    c = lp.cell(lib, cell.name)
     idx = list(t32.index(lib, q_groups(c)[0][1].one("rise_power")).values())
     for p in pts.qpower[:4]:
         assert all(x in xs for x, xs in zip(p, idx)), p
@@ -400,92 +437,94 @@ def test_floor_holds_every_tail(decks):
 
 
 @pytest.mark.parametrize("fails", [True, False], ids=["past", "inside"])
-def test_each_figure_just_past_the_limit(decks, pts, work, fails):
+def test_each_figure_just_past_the_limit(cell, decks, pts, work, fails):
     """Every Liberty figure in turn moved to x1.11 / x0.89 of its deck (fails) or x1.09 /
     x0.91 (passes); one held to its floor to the deck +-1.1 (fails) or +-0.9 floor."""
-    meas, path = decks[TT], t32.committed(TT)
-    rows, base = compare(path, TT, meas, pts)
+    meas, path = decks[TT], t32.committed(cell, TT)
+    rows, base = compare(cell, path, TT, meas, pts)
     u = t32.units(lp.read(path))
     for n, row in enumerate(rows):
         for k, si in enumerate(t32.small_or_ratio(row, fails)):
-            text = moved(path, row, rows, si, u)
-            got = set(misses(t32.planted(work, f"edge_{n}_{k}", text), TT, meas, pts))
+            text = moved(cell, path, row, rows, si, u)
+            p = t32.planted(work, cell, f"edge_{n}_{k}", text)
+            got = set(misses(cell, p, TT, meas, pts))
             assert (row.key in got) == fails, (row.key, si)
             assert got - {row.key} == set(base) - {row.key}, (row.key, si, got)
     assert len(rows) >= 30 and {r.small for r in rows} == {True, False}
 
 
 @pytest.mark.parametrize("fails", [True, False], ids=["past", "inside"])
-def test_each_page_figure_just_past_the_limit(decks, pts, fails):
+def test_each_page_figure_just_past_the_limit(cell, decks, pts, fails):
     """Each of the page's figures in turn moved to x1.11 / x0.89 of its deck (fails) or
     x1.09 / x0.91 (passes), as the page writes it."""
-    meas, text = decks[PAGE_CORNER], TGFF.path(".md").read_text()
-    rows, base = page_rows(text, meas, pts), page_misses(text, meas, pts)
+    meas, text = decks[PAGE_CORNER], cell.path(".md").read_text()
+    rows, base = page_rows(cell, text, meas, pts), page_misses(cell, text, meas, pts)
     assert [r.name for r in rows] == [page_name(*r) for r in PAGE_ROWS]
     for (key, part), row in zip(PAGE_ROWS, rows):
         # the two toggling rows read one figure: moving it moves both
         mine = {r.key for (k, _), r in zip(PAGE_ROWS, rows) if k == key == "toggling"}
         mine.add(row.key)
         for si in t32.small_or_ratio(row, fails):
-            got = set(page_misses(set_page(text, key, part, si), meas, pts))
+            got = set(page_misses(cell, set_page(cell, text, key, part, si), meas, pts))
             assert (row.key in got) == fails, (row.key, si)
             assert got - mine == set(base) - mine, (row.key, si, got)
 
 
 @pytest.mark.parametrize("key", sorted(PAGE))
-def test_page_row_missing_fails(decks, pts, key):
-    meas, text = decks[PAGE_CORNER], TGFF.path(".md").read_text()
+def test_page_row_missing_fails(cell, decks, pts, key):
+    meas, text = decks[PAGE_CORNER], cell.path(".md").read_text()
     cut = "\n".join(x for x in text.splitlines() if not x.startswith(f"| {PAGE[key]} |"))
     assert cut != text
-    got = set(page_misses(cut, meas, pts)) - set(page_misses(text, meas, pts))
+    got = set(page_misses(cell, cut, meas, pts)) - set(page_misses(cell, text, meas, pts))
     assert got == {("no figure", page_name(k, p)) for k, p in PAGE_ROWS if k == key}, got
 
 
-def set_page(text, key, part, si):
-    """The page with figure (key, part) at SI value `si` (its number as the page writes it)."""
+def set_page(cell, text, key, part, si):
+    """The page with figure (key, part) of `cell`'s column at SI value `si` (its number as
+    the page writes it), in the row page_figures reads."""
     label = PAGE[key]
     i = EDGES.index(part) if part in EDGES else 0
-    line = next(x for x in text.splitlines() if x.strip().startswith(f"| {label} |"))
+    line, _, col = next(x for x in page_cells(text, cell.name) if x[1][0] == label)
     cells = line.split("|")
-    nums = re.findall(r"-?\d+\.?\d*", cells[2])
+    nums = re.findall(r"-?\d+\.?\d*", cells[col + 1])
     nums[i] = f"{si / PAGE_UNIT[key]:.6f}"
-    cells[2] = " " + " / ".join(nums) + " "
-    return text.replace(line, "|".join(cells))
+    cells[col + 1] = " " + " / ".join(nums) + " "
+    return text.replace(line, "|".join(cells), 1)
 
 
-def test_d_when_groups_exchanged_fail(decks, pts, work):
+def test_d_when_groups_exchanged_fail(cell, decks, pts, work):
     """D's "!CLK" and "CLK" groups exchanged: every D figure whose two groups' decks a 10%
     check can tell apart misses, and nothing but D's figures."""
-    meas, path = decks[TT], t32.committed(TT)
-    base, text = misses(path, TT, meas, pts), path.read_text()
+    meas, path = decks[TT], t32.committed(cell, TT)
+    base, text = misses(cell, path, TT, meas, pts), path.read_text()
     swapped, n = re.subn(r'when : "(!?)CLK";',
                          lambda m: f'when : "{"" if m[1] else "!"}CLK";', text)
     assert n == len(WHEN)
     need = {(f"{D} {e}_power when {w}", (s,)) for e in EDGES for w in WHEN
             for k, s in enumerate(pts.dpower)
             if apart(d_energy(meas, k, e, 0), d_energy(meas, k, e, 1))}
-    only_there(work, "d_when_swapped", swapped, base, meas, pts, need, f"{D} ")
+    only_there(work, cell, "d_when_swapped", swapped, base, meas, pts, need, f"{D} ")
 
 
-def test_q_rise_and_fall_exchanged_fail(decks, pts, work):
-    meas, path = decks[TT], t32.committed(TT)
-    base, text = misses(path, TT, meas, pts), path.read_text()
-    (n, _), = q_groups(lp.cell(lp.read(path), TGFF.name))
+def test_q_rise_and_fall_exchanged_fail(cell, decks, pts, work):
+    meas, path = decks[TT], t32.committed(cell, TT)
+    base, text = misses(cell, path, TT, meas, pts), path.read_text()
+    (n, _), = q_groups(lp.cell(lp.read(path), cell.name))
     text = kitcal.in_group(text, kitcal.group_span(text, Q, "internal_power", n),
                            lambda x: plant.swap_tables(x, "rise_power", "fall_power"))
     v = vdd(TT)
     need = {(f"{Q} {e}_power", p) for e in EDGES for k, p in enumerate(pts.qpower)
             if apart(q_energy(meas, k, "rise", p[1], v), q_energy(meas, k, "fall", p[1], v))}
-    only_there(work, "q_rise_fall_swapped", text, base, meas, pts, need, f"{Q} ")
+    only_there(work, cell, "q_rise_fall_swapped", text, base, meas, pts, need, f"{Q} ")
 
 
 @pytest.mark.parametrize("pin", (Q, D))
-def test_leakage_states_read_the_other_way_fail(decks, pts, work, pin):
+def test_leakage_states_read_the_other_way_fail(cell, decks, pts, work, pin):
     """Every leakage `when` with `pin`'s level inverted: the states whose deck figure and
     its partner's a 10% check can tell apart miss, and nothing but leakage states.  (CLK's
     partners lie 9-14% apart at tt: no 10% check can promise to tell them apart.)"""
-    meas, path = decks[TT], t32.committed(TT)
-    base, text = misses(path, TT, meas, pts), path.read_text()
+    meas, path = decks[TT], t32.committed(cell, TT)
+    base, text = misses(cell, path, TT, meas, pts), path.read_text()
     flip = (lambda m: m[0].replace(f"!{pin}", "\0").replace(pin, f"!{pin}")
             .replace("\0", pin))
     text = re.sub(r'when : "[!&A-Z]+";', lambda m: flip(m) if "&" in m[0] else m[0], text)
@@ -493,15 +532,15 @@ def test_leakage_states_read_the_other_way_fail(decks, pts, work, pin):
     other = {s: tuple(1 - x if j == i else x for j, x in enumerate(s)) for s in STATES}
     need = {(f"leakage {when_text(s)}", ()) for s in STATES
             if apart(leak(meas, s), leak(meas, other[s]))}
-    only_there(work, f"leak_{pin}_flipped", text, base, meas, pts, need, "leakage ")
+    only_there(work, cell, f"leak_{pin}_flipped", text, base, meas, pts, need, "leakage ")
 
 
-def test_ss_leakage_in_ff_file_fails(decks, pts, work):
+def test_ss_leakage_in_ff_file_fails(cell, decks, pts, work):
     """ss's leakage (the hot, slow corner's: min for max) in the ff file: every state and
     the cell's mean miss, and nothing else."""
-    meas, path = decks[FF], t32.committed(FF)
-    base, text = misses(path, FF, meas, pts), path.read_text()
-    ss = t32.committed(SS).read_text()
+    meas, path = decks[FF], t32.committed(cell, FF)
+    base, text = misses(cell, path, FF, meas, pts), path.read_text()
+    ss = t32.committed(cell, SS).read_text()
     for s in STATES:
         entry = f"leakage[{when_text(s)}]"
         a, b = plant.scalar_span(ss, entry)
@@ -510,7 +549,7 @@ def test_ss_leakage_in_ff_file_fails(decks, pts, work):
     a, b = plant.scalar_span(ss, "cell_leakage_power")
     x, y = plant.scalar_span(text, "cell_leakage_power")
     text = text[:x] + ss[a:b] + text[y:]
-    got = new_misses(work, "ss_leak_in_ff", text, base, meas, pts, FF)
+    got = new_misses(work, cell, "ss_leak_in_ff", text, base, meas, pts, FF)
     assert got == {(f"leakage {when_text(s)}", ()) for s in STATES} | \
         {("cell_leakage_power", ())}, got
 
@@ -539,10 +578,10 @@ STRUCTURE = [
 
 
 @pytest.mark.parametrize("case", STRUCTURE, ids=[s[0] for s in STRUCTURE])
-def test_structure_wrong_fails(decks, pts, work, case):
+def test_structure_wrong_fails(cell, decks, pts, work, case):
     name, edit, kind = case
-    meas, path = decks[TT], t32.committed(TT)
-    base, text = misses(path, TT, meas, pts), path.read_text()
+    meas, path = decks[TT], t32.committed(cell, TT)
+    base, text = misses(cell, path, TT, meas, pts), path.read_text()
     assert edit(text) != text, name
-    got = new_misses(work, f"structure_{name}", edit(text), base, meas, pts)
+    got = new_misses(work, cell, f"structure_{name}", edit(text), base, meas, pts)
     assert kind in {k[0] for k in got}, got

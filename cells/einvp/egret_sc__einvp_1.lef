@@ -82,8 +82,9 @@ MACRO egret_sc__einvp_1
         RECT 0.000 2.295 2.760 2.465 ;
       LAYER met1 ;
         RECT 2.120 0.395 2.410 0.440 ;
-        RECT 1.010 0.440 2.410 0.625 ;
-        RECT 1.010 0.625 1.150 0.955 ;
+        RECT 1.010 0.440 2.410 0.580 ;
+        RECT 1.010 0.580 1.150 0.955 ;
+        RECT 2.120 0.580 2.410 0.625 ;
         RECT 0.965 0.955 1.195 1.245 ;
   END
 END egret_sc__einvp_1

@@ -77,13 +77,12 @@ MACRO egret_sc__mux2_1
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 4.140 0.085 ;
-        RECT 1.035 0.085 3.535 0.365 ;
+        RECT 1.035 0.085 1.205 0.695 ;
+        RECT 1.985 0.085 2.155 0.695 ;
+        RECT 3.365 0.085 3.535 0.695 ;
         RECT 0.175 0.365 0.345 0.695 ;
-        RECT 1.035 0.365 1.205 0.695 ;
         RECT 1.465 0.365 1.635 1.015 ;
-        RECT 1.985 0.365 2.155 0.695 ;
         RECT 2.845 0.365 3.015 0.695 ;
-        RECT 3.365 0.365 3.535 0.695 ;
         RECT 3.795 0.365 3.965 0.445 ;
         RECT 2.415 0.425 2.585 2.125 ;
         RECT 0.390 0.935 0.560 1.105 ;
@@ -91,8 +90,9 @@ MACRO egret_sc__mux2_1
         RECT 2.075 0.935 2.245 1.015 ;
         RECT 2.905 0.935 3.075 1.105 ;
         RECT 3.385 0.935 3.555 1.265 ;
-        RECT 1.465 1.015 2.245 1.265 ;
-        RECT 1.465 1.265 1.635 2.125 ;
+        RECT 1.465 1.015 2.245 1.185 ;
+        RECT 1.465 1.185 1.635 2.125 ;
+        RECT 2.075 1.185 2.245 1.265 ;
         RECT 0.175 1.455 0.345 2.295 ;
         RECT 0.605 1.455 0.775 2.125 ;
         RECT 1.035 1.455 1.205 2.295 ;
@@ -105,13 +105,19 @@ MACRO egret_sc__mux2_1
         RECT 0.115 0.395 0.405 0.440 ;
         RECT 2.355 0.395 2.645 0.440 ;
         RECT 2.785 0.395 3.075 0.440 ;
-        RECT 0.115 0.440 3.540 0.625 ;
-        RECT 3.400 0.625 3.540 0.955 ;
+        RECT 0.115 0.440 3.540 0.580 ;
+        RECT 0.115 0.580 0.405 0.625 ;
+        RECT 2.355 0.580 2.645 0.625 ;
+        RECT 2.785 0.580 3.075 0.625 ;
+        RECT 3.400 0.580 3.540 0.955 ;
         RECT 3.355 0.955 3.585 1.245 ;
         RECT 0.545 1.695 0.835 1.740 ;
         RECT 1.925 1.695 2.215 1.740 ;
         RECT 2.785 1.695 3.075 1.740 ;
-        RECT 0.545 1.740 3.075 1.925 ;
+        RECT 0.545 1.740 3.075 1.880 ;
+        RECT 0.545 1.880 0.835 1.925 ;
+        RECT 1.925 1.880 2.215 1.925 ;
+        RECT 2.785 1.880 3.075 1.925 ;
   END
 END egret_sc__mux2_1
 END LIBRARY

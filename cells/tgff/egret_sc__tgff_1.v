@@ -17,12 +17,12 @@ module egret_sc__tgff_1 (
 `endif
 );
     // ns: tt_025C_1v80 Liberty at CLK and D slew 0.05 ns, Q load 0.005 pF
-    specparam setup_rise = 0.101,
-        setup_fall = 0.091,
-        hold_rise = -0.044,
-        hold_fall = -0.013,
+    specparam setup_rise = 0.096,
+        setup_fall = 0.085,
+        hold_rise = -0.043,
+        hold_fall = -0.012,
         width_high = 0.121,
-        width_low = 0.193;
+        width_low = 0.194;
     reg IQ, notifier;
     buf (Q, IQ);
 `ifndef SYNTHESIS

@@ -55,10 +55,16 @@ def _v(x):
     return f"$&{x}" if isinstance(x, str) else f"{x:.12e}"
 
 
+# ngspice's defaults, set back after a run with options of its own (Tran.opts)
+DEFAULT_OPTS = ("method=trap", "abstol=1e-12")
+
+
 def _drive(tran):
     load = max(tran.load, 1e-6) * 1e-12      # the Q of power/leakage runs does not move
-    return (tran.lets + alter("vclk", tran.clk) + alter("vd", tran.d) +
-            [f"alter cq {load:.6e}", f"tran {tran.tmax:.3e} {_v(tran.stop)}"])
+    opts = [f"option {o}" for o in tran.opts]
+    back = [f"option {o}" for o in DEFAULT_OPTS] if tran.opts else []
+    return (tran.lets + alter("vclk", tran.clk) + alter("vd", tran.d) + opts +
+            [f"alter cq {load:.6e}", f"tran {tran.tmax:.3e} {_v(tran.stop)}"] + back)
 
 
 def _edge_meas(j, e, q, vdd):
@@ -83,7 +89,9 @@ def _passes(j, e, ref, vdd, pushout):
 def run_cmds(key, tran, cell, vdd):
     """A fixed transient: every edge's delay, transition, settled level and energy; each
     window's VPWR energy (e_) and input charge (c_, the source of the pin named by the
-    window's first letter); each state's mean VPWR current (i_) and Q at its end (z_)."""
+    window's first letter); each state's mean VPWR current (i_) and Q in its middle (z_:
+    its end is the next edges' start, where ngspice's long steps read Q interpolated
+    against a point past them: the ACFF's Q = 0 read 1.8 V)."""
     q = node(cell.outputs[0])
     cmds, names = _drive(tran), []
     for j, e in enumerate(tran.edges):
@@ -100,7 +108,7 @@ def run_cmds(key, tran, cell, vdd):
         names += [f"e_{w}", f"c_{w}"]
     for w, (t0, t1) in tran.states.items():
         cmds += [f"meas tran i_{w} avg i(vpwr) from={t0:.12e} to={t1:.12e}",
-                 f"meas tran z_{w} find v({q}) at={t1:.12e}"]
+                 f"meas tran z_{w} find v({q}) at={(t0 + t1) / 2:.12e}"]
         names += [f"i_{w}", f"z_{w}"]
     return cmds + [f'echo "@ {key}.{n} $&{n}"' for n in names] + ["destroy all"]
 

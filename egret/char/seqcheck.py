@@ -167,13 +167,12 @@ def size_misses(lib, cell):
     return miss
 
 
-# A pulse width is nearly flat in the CLK slew until it meets the CLK ramp (slew /
-# corners.RAMP, the narrowest full-swing pulse) and is the ramp beyond: a bend.  The table's
-# points are dense about the bend (seqplan.WSLEWS) and sparse past it, where the line is
-# exact only if the width is the ramp at both ends of each segment.  So the last index and
-# the BEND_POINTS - 1 points below it must each be the ramp (to RECORD_TOL): the bend lies
-# below them, among the dense points, where a segment straddling it is short.
-BEND_POINTS = 3
+# A pulse width meets the CLK ramp (slew / corners.RAMP, the narrowest full-swing pulse) at
+# some slew and is the ramp beyond: a bend.  The table's points are dense (seqplan.WSLEWS)
+# up to its last segment, and a line is exact only where the width is the ramp at both ends
+# of a segment.  So the last index and the BEND_POINTS - 1 points below it must each be the
+# ramp (to RECORD_TOL): the bend lies below them, where a segment straddling it is short.
+BEND_POINTS = 2
 
 
 def _bend(kind, g):

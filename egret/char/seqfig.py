@@ -98,9 +98,9 @@ def energy(res, key, vdd, leak_nw, span, swing_pf=0.0):
     return (e - 0.5 * swing_pf * 1e-12 * vdd ** 2) * 1e12
 
 
-def _win(res, i, name, tran, vdd, leak):
+def _win(res, key, name, tran, vdd, leak):
     t0, t1 = tran.windows[name]
-    return energy(res, f"pow{i}.e_{name}", vdd, leak[AFTER[name]], t1 - t0)
+    return energy(res, f"{key}.e_{name}", vdd, leak[AFTER[name]], t1 - t0)
 
 
 def inputs(res, items, vdd, leak, cell):
@@ -111,8 +111,9 @@ def inputs(res, items, vdd, leak, cell):
     dpow = {f"!{clock}": {"rise_power": [], "fall_power": []},
             clock: {"rise_power": [], "fall_power": []}}
     for i in range(len(cc.SLEWS)):
-        tr = trans[f"pow{i}"]
-        e = {w: _win(res, i, w, tr, vdd, leak) for w in AFTER}
+        e = {}
+        for key in (f"pow{i}", f"poh{i}"):
+            e |= {w: _win(res, key, w, trans[key], vdd, leak) for w in trans[key].windows}
         clk["rise_power"].append((e["cr0"] + e["cr1"]) / 2)
         clk["fall_power"].append((e["cf0"] + e["cf1"]) / 2)
         for level, w in ((f"!{clock}", "0"), (clock, "1")):

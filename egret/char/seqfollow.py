@@ -10,6 +10,8 @@
   as many; Q is sampled before the end of every idle period and must stay at v's rail.
   `plan` may hold fewer values or levels, longer (a leak that needs more time than the spec's).
 
+`margin` is one more point (spec.yaml flop.margin) the check runs at, past the corners.
+
 The cell is a `Cell` with `clock`, one data input, `next_state` and its (first) output's
 function of "IQ"; D, Q and CLK carry the cell's own pin names."""
 import random
@@ -19,6 +21,7 @@ from pathlib import Path
 from egret import kit, spec
 from egret.char.bench import RAILS
 from egret.char.check import within
+from egret.char.corners import Corner
 from egret.char.follow import EDGE, LOAD, SETTLED, SWING, run_deck
 from egret.char.logic import evaluate
 from egret.signoff.extract import ports
@@ -46,6 +49,13 @@ class Plan:
 
 def flop():
     return spec.load()["flop"]
+
+
+def margin():
+    """spec.yaml's flop.margin: a point beyond the characterized corners (the slowest
+    model, a lower supply) the function check also runs at; never characterized."""
+    m = flop()["margin"]
+    return Corner(m["name"], m["model"], float(m["vdd"]), float(m["temp"]))
 
 
 def bits(n, seed):

@@ -7,7 +7,10 @@ from egret import spec
 from egret.char import corners as cc, seqbench as sb, seqwave as sw
 from egret.char.logic import when
 
-CSLEWS = (0.01, 0.5, 1.5)     # ns: the constraint tables' CLK and D slews (hd's vio_3_3_1)
+# ns: the constraint tables' CLK and D slews: hd's vio_3_3_1 (0.01, 0.5, 1.5) and the
+# datasheet's slew, where the Verilog specify block reads them: between hd's points a
+# straight line read the ACFF's hold at 0.05 ns 14% (12 ps) off its plain bench.
+CSLEWS = (0.01, cc.VIEW_SLEW, 0.5, 1.5)
 
 
 def knee(lo, hi, ratio):
@@ -16,20 +19,23 @@ def knee(lo, hi, ratio):
     return tuple(float(f"{lo * ratio ** k:.3g}") for k in range(n + 1))
 
 
-# min_pulse_width's CLK slews.  The width is nearly flat in the slew until it meets the CLK
-# ramp rc = slew / 0.6 (the floor: a narrower pulse does not reach the rail), and is rc,
-# linear, beyond: a knee, at 0.05-0.2 ns on the TGFF (ff high pulse to ss low pulse).  A
-# straight line between points r apart reads a sharp knee up to (sqrt(r) - 1) / (sqrt(r) + 1)
-# of the width high: hd's three points (CSLEWS) read it at the datasheet's 0.05 ns 1.44x
-# (tt high pulse) to 1.64x (ff) the plain bench's width, the 8 SLEWS (r = 2.05) 1.10x (ff).
-# So the index steps by WRATIO (5.6% for a sharp knee) from the datasheet's slew
-# (corners.VIEW_SLEW, where the Verilog $width and the datasheet read it: a point, exact)
-# to past WKNEE, with SLEWS's ends beyond, where the width is rc and the line exact: every
-# width between points lies within 2.7% of the plain bench's (0.01-0.3 ns in 0.01 ns
-# steps, tt, ss, ff).
+# min_pulse_width's CLK slews.  The width meets the CLK ramp rc = slew / 0.6 (the floor: a
+# narrower pulse does not reach the rail) and is rc, linear, beyond: a bend.  On the TGFF it
+# is nearly flat below the bend, a sharp knee at 0.05-0.2 ns (ff high pulse to ss low
+# pulse).  The ACFF's low pulse writes its master through p pass gates that open only near
+# the end of CLK's fall, so its width grows with the ramp (0.8 of it) and meets it only at
+# 1.2-1.3 ns.  A straight line between points r apart reads a sharp knee up to
+# (sqrt(r) - 1) / (sqrt(r) + 1) of the width high: hd's three points (CSLEWS) read it at the
+# datasheet's 0.05 ns 1.44x (tt high pulse) to 1.64x (ff) the plain bench's width, the 8
+# SLEWS (r = 2.05) 1.10x (ff).  So the index steps by WRATIO (5.6% for a sharp knee) from
+# the datasheet's slew (corners.VIEW_SLEW, where the Verilog $width and the datasheet read
+# it: a point, exact) to past WKNEE and on to the last slew of SLEWS, with SLEWS's first
+# below: every width between points lies within 2.7% of the plain bench's (0.01-0.3 ns in
+# 0.01 ns steps, tt, ss, ff, TGFF).
 WRATIO = 1.25
-WKNEE = 0.25                  # ns: past every knee of the three corners (ss low: 0.2)
+WKNEE = 1.2                   # ns: the last point below SLEWS's end the steps reach (1.42)
 WSLEWS = (cc.SLEWS[0], *knee(cc.VIEW_SLEW, WKNEE, WRATIO), cc.SLEWS[-1])
+assert WSLEWS[-2] < WSLEWS[-1], "the knee points must stop below the last slew"
 REF_SLEWS = tuple(sorted(set(CSLEWS) | set(WSLEWS)))   # CLK slews with a reference run
 CLOAD = cc.VIEW_LOAD          # pF on Q while constraints are found: the datasheet's load
 TABLE_SLEWS = cc.SLEWS
@@ -62,6 +68,8 @@ def plan(cell, corner):
     vdd = corner.vdd
     items = [("run", "leak", sw.leak(vdd), None)]
     items += [("run", f"pow{i}", sw.power(vdd, s), None) for i, s in enumerate(cc.SLEWS)]
+    items += [("run", f"poh{i}", sw.power(vdd, s, sw.HIGH_STEPS), None)
+              for i, s in enumerate(cc.SLEWS)]
     items += [("run", f"tab{i}.{j}", sw.table(vdd, s, c), None)
               for i, s in enumerate(TABLE_SLEWS) for j, c in enumerate(TABLE_LOADS)]
     items += [("keep", f"ref{i}", sw.reference(vdd, c, CLOAD), [f"rq{i}1", f"rq{i}0"])

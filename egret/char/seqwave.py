@@ -16,6 +16,12 @@ from egret.char.bench import SETTLE, SETTLE_PER_F
 T0 = 0.1e-9          # s, the INIT pulse's rise
 INIT_HIGH = 0.5e-9   # s, its high time
 GAP = SETTLE         # s, quiet time after a set-up edge
+# s, from a set-up edge of D to the next CLK edge (a D edge the master must have taken by
+# then): longer than the slowest flop's setup time.  The ACFF's master is written through
+# p pass gates against its keeper: D falling needs 0.5-0.6 ns at tt and 0.6-0.8 ns at ss
+# before CLK rises (R+C extraction), 5-6 times the TGFF's, as Maruoka 2018 Table 2 reports
+# for its ACFF; 0.5 ns left Q at the old level.
+DLEAD = 1.5e-9
 QWAIT = 1e-9         # s, after a CLK ramp under test ends: Q has settled (ss: its 50% <= 0.45 ns)
 STOP = 0.1e-9        # s, a transient runs this long past its last window
 EPS = 1e-15          # s, a pulse's least crest: PWL times must increase (1 fs wider)
@@ -84,9 +90,10 @@ class Tran:
     load: float                        # pF on Q
     edges: list = field(default_factory=list)    # QEdge
     windows: dict = field(default_factory=dict)  # name -> (t0, t1): VPWR energy, input charge
-    states: dict = field(default_factory=dict)   # name -> (t0, t1): VPWR's mean current, Q at t1
+    states: dict = field(default_factory=dict)   # name -> (t0, t1): VPWR's mean current, Q
     lets: list = field(default_factory=list)     # control lines run before each trial
     tmax: float = TMAX                           # s, largest time step
+    opts: tuple = ()                             # ngspice options for this run alone
 
 
 class Wave:
@@ -127,17 +134,17 @@ def init(vdd, d0, load):
 
 def table(vdd, slew, load):
     """CLK -> Q at (slew, load): a CLK rise with D = 1 (Q rises), CLK falls, D falls, a
-    CLK rise (Q falls); each rise's window is its energy window.  A rise comes GAP after
+    CLK rise (Q falls); each rise's window is its energy window.  A rise comes DLEAD after
     D's set-up edge, not QUIET (power()): the tail it takes in is small beside the
     rise's energy (33-200 fJ): QUIET moves the energies by at most 0.12 fJ (0.4%, ss) and
     CLK -> Q by 0.33 ps, at 1.3-1.9x the tables' run time."""
     w, r = window(slew, load), ramp(slew)
     clk, d, t = init(vdd, 0, load)
-    t = d.edge(t, FAST, vdd) + GAP
+    t = d.edge(t, FAST, vdd) + DLEAD
     clk.edge(t, r, vdd)
     edges = [QEdge(1, t + r / 2, t, t + w, (t, t + w))]
     t = clk.edge(t + w, r, 0.0) + GAP                  # Q holds: the inside settles
-    t = d.edge(t, FAST, 0.0) + GAP
+    t = d.edge(t, FAST, 0.0) + DLEAD
     clk.edge(t, r, vdd)
     edges.append(QEdge(0, t + r / 2, t, t + w, (t, t + w)))
     return Tran(clk.pts, d.pts, t + w + STOP, load, edges, tmax=qstep(load))
@@ -152,6 +159,10 @@ def table(vdd, slew, load):
 # 3 ns after; 0.742, 0.842, 0.512 fJ 10 ns after: from 3 ns on, what is left (0.011 fJ)
 # is under 2% of it and under 0.1% of every other input energy.
 QUIET = 3e-9         # s
+# s past its ramp, a measured D edge's window: the ACFF's master, written through p pass
+# gates, finishes a D fall with CLK low 0.7-1 ns after the ramp; its energy from 1 ns to 3 ns
+# after it was 0.34 fJ (ss), from 3 ns to 6 ns under 0.08 fJ at every corner
+DWIN = 3e-9
 # (pin, level, window name or None for a fast set-up edge) in run order from INIT's
 # (CLK, D, Q) = (0, 0, 0); a window is named <pin c|d><edge r|f><the other pin's level>.
 # CLK's rises with D held come first in their Q state, each after a CLK pulse with D
@@ -161,26 +172,31 @@ QUIET = 3e-9         # s
 # charges it again from M: 1.6 fJ more at tt (20.45 against 18.83 fJ at 0.01 ns), however
 # long the quiet time (3-10 ns).
 POWER_STEPS = (("CLK", 1, "cr0"), ("CLK", 0, "cf0"), ("D", 1, "dr0"), ("D", 0, "df0"),
-               ("CLK", 1, None), ("D", 1, "dr1"), ("D", 0, "df1"), ("CLK", 0, None),
-               ("D", 1, None), ("CLK", 1, None), ("CLK", 0, None),     # Q = 1
+               ("D", 1, None), ("CLK", 1, None), ("CLK", 0, None),       # Q = 1
                ("CLK", 1, "cr1"), ("CLK", 0, "cf1"))
+# D's edges with CLK high, in a run of their own from INIT, D held since its start: after
+# a D pulse with CLK low, the ACFF's adaptive-coupling nodes (a1, b1: held only through a
+# pass-like device while DB is high) still hold what that pulse left for microseconds, and
+# its D rise with CLK high took 0.8 fJ (35%) more than from a settled state.
+HIGH_STEPS = (("CLK", 1, None), ("D", 1, "dr1"), ("D", 0, "df1"))
 
 
-def power(vdd, slew):
-    """Input energies and charges at `slew`, Q holding, in the order of POWER_STEPS: a
+def power(vdd, slew, steps=POWER_STEPS):
+    """Input energies and charges at `slew`, Q holding, in the order of `steps`: a
     measured edge has the slew, starts QUIET after the last ramp and its window is its
-    ramp plus SETTLE; a set-up edge is fast and starts GAP after the last ramp and after
-    the last window."""
-    w, r = window(slew, 0.0), ramp(slew)
+    ramp plus SETTLE (CLK) or DWIN (D); a set-up edge is fast and starts DLEAD after the
+    last ramp and after the last window (a CLK edge may follow a D edge)."""
+    r = ramp(slew)
     clk, d, t = init(vdd, 0, 0.0)
     waves, end, win = {"CLK": clk, "D": d}, clk.pts[-1][0], {}
-    for pin, level, name in POWER_STEPS:
+    for pin, level, name in steps:
         if name:
             t0 = max(t, end + QUIET)
+            w = window(slew, 0.0) if pin == "CLK" else r + DWIN
             end, t = waves[pin].edge(t0, r, level * vdd), t0 + w
             win[name] = (t0, t)
         else:
-            end = t = waves[pin].edge(max(t, end + GAP), FAST, level * vdd)
+            end = t = waves[pin].edge(max(t, end + DLEAD), FAST, level * vdd)
     return Tran(clk.pts, d.pts, t + STOP, 0.0, windows=win, tmax=pstep(slew))
 
 
@@ -196,6 +212,9 @@ LEAK_STEPS = (((("CLK", 1),), (1, 0, 0)), ((("D", 1),), (1, 1, 0)),
 # state set by .nodeset).  Taken in LEAK_STEP steps at most: the steps grow on their own.
 DWELL = 10e-3
 LEAK_STEP = DWELL / 20
+# Gear integration and a 1 fA abstol on steps this long: trapezoidal integration rang on
+# them (one ACFF state read -0.11 nW against 0.125 nW on Gear, which 1 s of dwell keeps)
+LEAK_OPTS = ("method=gear", "abstol=1e-15")
 
 
 def leak(vdd):
@@ -204,15 +223,17 @@ def leak(vdd):
     t, win = T0, {}
     for edges, state in LEAK_STEPS:
         for pin, level in edges:
-            t = waves[pin].edge(t, FAST, level * vdd) + GAP
+            t = waves[pin].edge(t, FAST, level * vdd) + DLEAD
         win["l" + "".join(map(str, state))] = (t + DWELL / 2, t + DWELL)
         t += DWELL
-    return Tran(waves["CLK"].pts, waves["D"].pts, t + STOP, 0.0, states=win, tmax=LEAK_STEP)
+    return Tran(waves["CLK"].pts, waves["D"].pts, t + STOP, 0.0, states=win, tmax=LEAK_STEP,
+                opts=LEAK_OPTS)
 
 
 # -- constraints: transients whose moving edge the bisection places ------------------------
 
-BRACKET = 0.5e-9     # s beyond the ramps: every bracket's half-width margin
+BRACKET = 1.5e-9     # s beyond the ramps: every bracket's half-width margin (the ACFF's
+                     # setup, 0.6-0.8 ns at ss, lies beyond 0.5 ns)
 # s, the constraint runs' largest time step (the references' too): a bisection compares
 # delays taken alike, and its transients are mostly quiet waiting (half the time of 10 ps)
 CTMAX = 20e-12
@@ -270,7 +291,7 @@ def hold(vdd, edge, c, dslew, load):
     one bm after the rise's 50%; Q must take the old."""
     new = int(edge == "rise")
     clk, d, t = init(vdd, new, load)
-    t = d.edge(t, FAST, (1 - new) * vdd) + GAP
+    t = d.edge(t, FAST, (1 - new) * vdd) + DLEAD
     tran, half, lets = _moving(vdd, clk, d, t, c, dslew, new, +1)
     tran.load, tran.edges = load, [QEdge(1 - new, "tc", "c0", "chk")]
     return Search([tran], -half, half, [], lets)
@@ -302,7 +323,7 @@ def width(vdd, level, c, load):
         else:
             clk, d = Wave(0.0), Wave((1 - to) * vdd)
             t = loaded(clk.edge(T0, FAST, vdd) + INIT_HIGH, load)
-        t = d.edge(t, FAST, to * vdd) + GAP
+        t = d.edge(t, FAST, to * vdd) + DLEAD
         starts.add(t)
         clk.pts += [(t, base), ("p1", crest), ("p2", crest), ("p3", base)]
         at = t + rc / 2 if level else "tr"

@@ -3,9 +3,10 @@ generator of its own for the tap and the fills; each gives a laygo2 Design."""
 from pathlib import Path
 
 from egret.cells import CELLS
-from egret.layout import einvp, fill, gds, inv, mux2, rowgen, tap, tgff
+from egret.layout import acff, einvp, fill, gds, inv, mux2, rowgen, tap, tgff
 
-DESCS = {"inv": inv.desc, "mux2": mux2.desc, "einvp": einvp.desc, "tgff": tgff.desc}
+DESCS = {"inv": inv.desc, "mux2": mux2.desc, "einvp": einvp.desc, "tgff": tgff.desc,
+         "acff": acff.desc}
 GENERATORS = {"tap": tap.generate, "fill": fill.generate}
 GENERATORS.update({f: (lambda d: lambda cell, split=rowgen.row.SPLIT:
                        rowgen.draw(d(cell, split), split))(d) for f, d in DESCS.items()})

@@ -7,13 +7,14 @@ from egret import cells
 from egret.tech import layers as L
 from egret.tech import row
 
-INV, MUX2, EINVP, TGFF = (cells.PREFIX + n for n in ("inv_1", "mux2_1", "einvp_1", "tgff_1"))
+INV, MUX2, EINVP, TGFF, ACFF = (cells.PREFIX + n for n in
+                                ("inv_1", "mux2_1", "einvp_1", "tgff_1", "acff_1"))
 FILL1, FILL2 = (cells.PREFIX + f"fill_{n}" for n in (1, 2))
 TAP = cells.TAP.name
 # Every cell beside every other and beside taps and fills, each logic cell twice running.
 ROW = (TAP, INV, INV, FILL1, TAP, MUX2, EINVP, INV, MUX2, MUX2, FILL2, EINVP, EINVP, TAP,
        INV, FILL1, MUX2, FILL2, EINVP, TGFF, TAP, TGFF, TGFF, INV, TAP, FILL1, TGFF, MUX2,
-       EINVP, TAP)
+       EINVP, TAP, ACFF, ACFF, FILL1, TAP, TGFF, ACFF, INV, TAP)
 
 
 def width(cell):

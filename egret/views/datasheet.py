@@ -12,13 +12,18 @@ A flip-flop's page (FLOP_NOTE states its energy sums): area, the transistors of 
 netlist (our hand CDL, hd's kit spice), the clock load as egret.clockload counts it,
 the input capacitances, CLK -> Q, setup, hold and minimum pulse widths (the figures of
 its Verilog specify block), the internal energies of CLK, D and Q and the two energies
-per cycle made of them, and the average leakage.
+per cycle made of them, and the average leakage.  Under its title, the text of
+cells/<family>/<cell>.about.md where that file exists (its topology, its sources).  Then
+"Flip-flops side by side": one column per cell of SEQUENTIAL whose tt Liberty is in the
+same folder (a line names any that is not), then their hd peers; each column read as the
+cell's own page reads it, and the energies per cycle at 10% and 50% D activity
+(ACTIVITY_NOTE).
 """
 import functools
 from pathlib import Path
 
 from egret import clockload, kit
-from egret.cells import CELLS
+from egret.cells import CELLS, SEQUENTIAL
 from egret.char import corners as cc, libparse as lp
 from egret.tech import row
 from egret.views import verilog
@@ -194,8 +199,8 @@ def energy(groups, load=None):
     return tuple(sum(x[i] for x in got) / len(got) * 1e3 for i in (0, 1))
 
 
-def energies(c, cell):
-    """{label: (rise, fall) or total} fJ of CLK, D and Q and the two sums (FLOP_NOTE)."""
+def energy_parts(c, cell):
+    """((rise, fall) fJ of CLK, of D while CLK is low, of Q on its CLK arc) (FLOP_NOTE)."""
     (q,), clk, d = cell.outputs, cell.clock, verilog.data_pin(cell)
     pin = c.one("pin", q)
     e_clk = energy(c.one("pin", clk).find("internal_power"))
@@ -203,28 +208,65 @@ def energies(c, cell):
     e_d = energy([g for g in groups if g.attrs.get("when") == f"!{clk}"] or groups)
     e_q = energy([g for g in pin.find("internal_power") if g.attrs.get("related_pin") == clk],
                  view_load(pin))
-    held = sum(e_clk)
-    return {f"{clk} internal energy, rise / fall (fJ)": e_clk,
-            f"{d} internal energy, {clk} low, rise / fall (fJ)": e_d,
-            f"{clk} to {q}: internal energy, {q} rise / fall (fJ)": e_q,
-            f"Clock energy per cycle, {d} held (fJ)": held,
-            f"Energy per cycle, {d} toggling every cycle (fJ)":
-                held + sum(e_d) / 2 + sum(e_q) / 2}
+    return e_clk, e_d, e_q
+
+
+def per_cycle(parts, a):
+    """fJ per cycle at D activity a (ACTIVITY_NOTE): 0 is D held, 1 toggling every cycle."""
+    e_clk, e_d, e_q = parts
+    return sum(e_clk) + a * (sum(e_d) / 2 + sum(e_q) / 2)
+
+
+def held_label(cell):
+    return f"Clock energy per cycle, {verilog.data_pin(cell)} held (fJ)"
+
+
+def activity_label(cell, a):
+    return f"Energy per cycle, {verilog.data_pin(cell)} activity {a:.0%} (fJ)"
+
+
+def energies(c, cell):
+    """{label: (rise, fall) or total} fJ of CLK, D and Q and the two sums (FLOP_NOTE)."""
+    (q,), clk, d = cell.outputs, cell.clock, verilog.data_pin(cell)
+    parts = energy_parts(c, cell)
+    return {f"{clk} internal energy, rise / fall (fJ)": parts[0],
+            f"{d} internal energy, {clk} low, rise / fall (fJ)": parts[1],
+            f"{clk} to {q}: internal energy, {q} rise / fall (fJ)": parts[2],
+            held_label(cell): per_cycle(parts, 0),
+            f"Energy per cycle, {d} toggling every cycle (fJ)": per_cycle(parts, 1)}
+
+
+def delay_label(cell):
+    (q,) = cell.outputs
+    return f"{cell.clock} to {q}: delay, {q} rise / fall (ps)"
+
+
+def check_label(kind, cell):
+    return f"{kind}, {verilog.data_pin(cell)} rise / fall (ps)"
+
+
+def load_label(cell):
+    return (f"Gates on {cell.clock} / on its buffered copies; buffer transistors "
+            "(egret.clockload)")
+
+
+def leakage(c):
+    return float(c.attrs["cell_leakage_power"]) * 1e3
 
 
 def flop_timing(c, cell):
     """{label: (a, b)} ps: CLK -> Q delay and transition, setup, hold, pulse widths."""
-    (q,), clk, d = cell.outputs, cell.clock, verilog.data_pin(cell)
+    (q,), clk = cell.outputs, cell.clock
     f = verilog.flop_of(c, cell)
     pin = c.one("pin", q)
     t = verilog.arc(pin, "rising_edge", clk)
     slew = tuple(verilog.point(t.one(k), view_load(pin)) * 1e3
                  for k in ("rise_transition", "fall_transition"))
     ps = {k: v * 1e3 for k, v in f.items() if k != "path"}
-    return {f"{clk} to {q}: delay, {q} rise / fall (ps)": tuple(x * 1e3 for x in f["path"]),
+    return {delay_label(cell): tuple(x * 1e3 for x in f["path"]),
             f"{clk} to {q}: {q} transition rise / fall (ps)": slew,
-            f"Setup, {d} rise / fall (ps)": (ps["setup_rise"], ps["setup_fall"]),
-            f"Hold, {d} rise / fall (ps)": (ps["hold_rise"], ps["hold_fall"]),
+            check_label("Setup", cell): (ps["setup_rise"], ps["setup_fall"]),
+            check_label("Hold", cell): (ps["hold_rise"], ps["hold_fall"]),
             f"Minimum pulse width, {clk} high / low (ps)": (ps["width_high"], ps["width_low"])}
 
 
@@ -234,24 +276,94 @@ def flop_figures(ours, theirs, cell, cdl, hd_netlist):
     mine, hds = inputs(c, cell), inputs(h, cell)
     rows = [("Area (um^2)", float(c.attrs["area"]), float(h.attrs["area"])),
             ("Transistors", transistors(cdl, cell.name), transistors(hd_netlist, cell.hd_peer)),
-            (f"Gates on {cell.clock} / on its buffered copies; buffer transistors "
-             "(egret.clockload)", clock_load(cdl, cell.name),
-             clock_load(hd_netlist, cell.hd_peer))]
+            (load_label(cell), clock_load(cdl, cell.name), clock_load(hd_netlist, cell.hd_peer))]
     rows += [(k, v, hds[k]) for k, v in mine.items()]
     for part in (flop_timing, energies):
         a, b = part(c, cell), part(h, cell)
         rows += [(k, v, b[k]) for k, v in a.items()]
-    rows.append(("Leakage, average (pW)", float(c.attrs["cell_leakage_power"]) * 1e3,
-                 float(h.attrs["cell_leakage_power"]) * 1e3))
+    rows.append(("Leakage, average (pW)", leakage(c), leakage(h)))
     return rows
 
 
-def flop_sheet(cell, ours, theirs, libname, cdl):
+# -- flip-flops side by side --------------------------------------------------------------
+
+SIDE_TITLE = "## Flip-flops side by side"
+ACTIVITIES = (0.1, 0.5)
+ACTIVITY_NOTE = (
+    "Activity a is the fraction of cycles in which D, and so Q, changes: "
+    "E(a) = (clock energy per cycle, D held) + a x [(E(D rise) + E(D fall)) / 2 "
+    "+ (E(Q rise) + E(Q fall)) / 2], with the terms defined above (D's while CLK is low, "
+    "Q's from its CLK arc); a = 1 is the energy per cycle with D toggling every cycle.")
+
+
+def column(c, cell, netlist, name):
+    """{label: figure} of one column: Liberty cell group c read with `cell`'s pin names,
+    and subckt `name` of `netlist`."""
+    t, parts = flop_timing(c, cell), energy_parts(c, cell)
+    out = {"Area (um^2)": float(c.attrs["area"]),
+           "Transistors": transistors(netlist, name),
+           load_label(cell): clock_load(netlist, name),
+           held_label(cell): per_cycle(parts, 0)}
+    out.update({activity_label(cell, a): per_cycle(parts, a) for a in ACTIVITIES})
+    for k in (delay_label(cell), check_label("Setup", cell), check_label("Hold", cell)):
+        out[k] = t[k]
+    out["Leakage, average (pW)"] = leakage(c)
+    return out
+
+
+def netlist(cell, cdl_dir=None):
+    """<cdl_dir>/<cell>.cdl where it exists, else the cell's committed CDL."""
+    p = Path(cdl_dir) / f"{cell.name}.cdl" if cdl_dir else None
+    return p if p and p.is_file() else cell.path(".cdl")
+
+
+def side_columns(libdir, hd, cdl_dir=None):
+    """([(name, column)], [cells without a tt Liberty in libdir]): the cells of SEQUENTIAL
+    in list order, then their hd peers, each peer once."""
+    cols, missing = [], []
+    for f in SEQUENTIAL:
+        lib = lib_file(libdir, f)
+        if lib.is_file():
+            cols.append((f.name, column(lp.cell(lp.read(lib), f.name), f,
+                                        netlist(f, cdl_dir), f.name)))
+        else:
+            missing.append(f.name)
+    for f in SEQUENTIAL:
+        if f.hd_peer not in [n for n, _ in cols]:
+            cols.append((f.hd_peer, column(lp.cell(hd, f.hd_peer), f, kit.hd(HD_SPICE),
+                                           f.hd_peer)))
+    return cols, missing
+
+
+def side_section(cols, missing):
+    names, flops = [n for n, _ in cols], {c.name for c in SEQUENTIAL}
+    rows = [f"| {k} | " + " | ".join(fmt(col[k]) for _, col in cols) + " |"
+            for k in cols[0][1]]
+    out = [SIDE_TITLE, "",
+           f"Corner {cc.VIEW_CORNER}, read as above. One column per flip-flop of the library "
+           "(egret.cells.SEQUENTIAL, in its order), each from its own "
+           f"`<cell>__{cc.VIEW_CORNER}.lib` and netlist as its own page reads them, then "
+           f"{', '.join(n for n in names if n not in flops)} from the kit's files.",
+           "", "| Figure | " + " | ".join(names) + " |", "|---|" + "---:|" * len(names),
+           *rows, "", ACTIVITY_NOTE]
+    if missing:
+        out += ["", f"Not in the table, no `{cc.VIEW_CORNER}` Liberty yet: "
+                f"{', '.join(missing)}."]
+    return out
+
+
+def about(cell, about_dir=None):
+    """The text of <about_dir>/<cell>.about.md (default the cell's folder), or ''."""
+    p = Path(about_dir or cell.dir) / f"{cell.name}.about.md"
+    return p.read_text().rstrip() if p.is_file() else ""
+
+
+def flop_sheet(cell, ours, theirs, libname, cdl, side, intro=""):
     rows = [f"| {k} | {fmt(a)} | {fmt(b)} | {rfmt(ratio(a, b))} |"
             for k, a, b in flop_figures(ours, theirs, cell, cdl, kit.hd(HD_SPICE))]
     (q,), d = cell.outputs, verilog.data_pin(cell)
     return "\n".join([
-        f"# {cell.name}", "",
+        f"# {cell.name}", "", *([intro, ""] if intro else []),
         f"Function: {q} = {d} at {cell.clock} rising (Liberty ff, next_state {cell.next_state}). "
         f"{cell.sites} sites, {row.sites(cell.sites):.2f} um x {row.HEIGHT} um.",
         "", f"Corner {cc.VIEW_CORNER}; tables read at input slew {cc.VIEW_SLEW} ns "
@@ -261,7 +373,7 @@ def flop_sheet(cell, ours, theirs, libname, cdl):
         f"`{Path(cdl).name}`; {cell.hd_peer} from the kit's `{Path(HD_LIB).name}` "
         f"({thresholds(theirs)}) and `{Path(HD_SPICE).name}`.",
         "", f"| Figure | {cell.name} | {cell.hd_peer} | ours / hd |", "|---|---:|---:|---:|",
-        *rows, "", FLOP_NOTE, "",
+        *rows, "", FLOP_NOTE, "", *side_section(*side), "",
         "Written by egret/views/datasheet.py from the Liberty files and netlists; do not edit.",
         ""])
 
@@ -272,11 +384,13 @@ def hd_lib():
     return lp.read(kit.hd(HD_LIB))
 
 
-def build(outdir, libdir=None, cells=CELLS, cdl_dir=None):
+def build(outdir, libdir=None, cells=CELLS, cdl_dir=None, about_dir=None):
     """Write <outdir>/<family>/<cell>.md for every logic cell and flip-flop with an hd
-    peer; a flip-flop's netlist is <cdl_dir>/<cell>.cdl, by default its committed CDL."""
+    peer.  A flip-flop's netlist is <cdl_dir>/<cell>.cdl where that file exists, else its
+    committed CDL; its description <about_dir>/<cell>.about.md (about())."""
     libdir = Path(libdir or outdir)
     hd = hd_lib()
+    side = None
     out = []
     for c in cells:
         if not ((c.logic or c.sequential) and c.hd_peer):
@@ -285,8 +399,9 @@ def build(outdir, libdir=None, cells=CELLS, cdl_dir=None):
         p = Path(outdir) / c.family / f"{c.name}.md"
         p.parent.mkdir(parents=True, exist_ok=True)
         if c.sequential:
-            cdl = Path(cdl_dir) / f"{c.name}.cdl" if cdl_dir else c.path(".cdl")
-            p.write_text(flop_sheet(c, lp.read(lib), hd, lib.name, cdl))
+            side = side or side_columns(libdir, hd, cdl_dir)
+            p.write_text(flop_sheet(c, lp.read(lib), hd, lib.name, netlist(c, cdl_dir), side,
+                                    about(c, about_dir)))
         else:
             p.write_text(sheet(c, lp.read(lib), hd, lib.name, Path(HD_LIB).name))
         out.append(p)

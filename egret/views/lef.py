@@ -52,7 +52,10 @@ def to_rects(ps):
     ys = sorted({nm(y) for p in ps for _, y in p.points})
     slabs = []
     for y0, y1 in zip(ys, ys[1:]):
-        band = gdstk.rectangle((-1e4, y0 / 1000), (1e4, y1 / 1000))
+        # half a nm inside the slab: cut at its edges, two pads standing on one wire came
+        # back as one polygon joined along the wire's top, and its box filled the gap
+        # between them (the ACFF's OBS hid two pins)
+        band = gdstk.rectangle((-1e4, (y0 + 0.5) / 1000), (1e4, (y1 - 0.5) / 1000))
         xs = sorted((nm(a[0]), nm(b[0])) for a, b in
                     (q.bounding_box() for q in gdstk.boolean(ps, band, "and", precision=1e-4)))
         slabs.append((y0, y1, merge_x(xs)))

@@ -1,8 +1,8 @@
-* egret plain bench, egret_sc__tgff_1: the narrowest CLK pulse, high and low, that still
+* egret plain bench, a D flip-flop: the narrowest CLK pulse, high and low, that still
 * moves Q on time, at each CLK slew of mpw.pts; written apart from egret/char.
 *
 * corner.inc (tests/plainseq.py) gives the models, .temp, .param vdd and the cell as
-* subckt `tgff` (ports CLK D Q VGND VNB VPB VPWR), the load on Q (cload, F) and the
+* subckt `dff` (ports CLK D Q VGND VNB VPB VPWR), the load on Q (cload, F) and the
 * criterion (pushout); mpw.pts gives the CLK slews (np of them; vector cs in s, with one
 * spare entry: ngspice reads a one-entry vector as a scalar).
 *
@@ -11,7 +11,8 @@
 * most (1 + pushout) x its value with a wide pulse and Q ends within 10% of VDD of the new
 * value.  Widths are 50% to 50%.  The narrowest pulse tried is rc, the rail-to-rail ramp
 * time: a narrower one does not reach the rail, so it is no pulse of that slew (1.001 rc
-* keeps the PWL corners in order).  The widest, top = rc + 1 ns, is the reference.  The
+* keeps the PWL corners in order).  The widest, top = rc + 2 ns, is the reference (the ACFF's
+* master is written in 0.6-0.8 ns at ss: a 1 ns low pulse moved its CLK -> Q).  The
 * figure is the narrowest passing width found by bisection, by count (`steps` halvings);
 * it is rc when rc passes, and the search stops there.  The first run must pass, and
 * every run must reach its end (ngspice may stop one early with 'timestep too small': it
@@ -19,13 +20,14 @@
 *
 * One cell copy; four searches in turn: high and low pulse (hi), Q rising and falling (D's
 * new level nv).  A fast CLK edge at t0 loads the old level 1 - nv (high pulse: and a fast
-* fall 0.5 ns later), then D moves to nv (fast; 10 ps slews).  High pulse: CLK rises at
+* fall 0.5 ns later), then D moves to nv (fast; 10 ps slews), 1.5 ns before the edge
+* that loads it (more than the ACFF's setup).  High pulse: CLK rises at
 * tc2 and falls w later.  Low pulse: CLK, high since t0, falls w before tc2 and rises at
 * tc2.  Q is timed from tc2; the run ends 1 ns after the widest pulse has ended.
 .include corner.inc
 .param cslew=10p hi=1 nv=1 w=1n
-.param rc={cslew/0.6} fr={10p/0.6} top={rc+1n} t0=0.1n td1={t0+0.7n}
-.param tc2={td1+fr+0.3n+rc/2+(1-hi)*top} tend={tc2+rc/2+1n+hi*top}
+.param rc={cslew/0.6} fr={10p/0.6} top={rc+2n} t0=0.1n td1={t0+0.7n}
+.param tc2={td1+fr+1.5n+rc/2+(1-hi)*top} tend={tc2+rc/2+1n+hi*top}
 .param ta={hi*(t0+0.5n+fr/2)+(1-hi)*(tc2-w)} ra={hi*fr+(1-hi)*rc}
 .param tb={hi*(tc2+w)+(1-hi)*(tend+1n)}
 .csparam vdd={vdd}
@@ -38,7 +40,7 @@ Vp vp 0 {vdd}
 Vc clk 0 PWL(0 0 {t0} 0 {t0+fr} {vdd} {ta-ra/2} {vdd} {ta+ra/2} 0
 + {tc2-rc/2} 0 {tc2+rc/2} {vdd} {tb-rc/2} {vdd} {tb+rc/2} 0)
 Vd d 0 PWL(0 {(1-nv)*vdd} {td1} {(1-nv)*vdd} {td1+fr} {nv*vdd})
-X1 clk d q 0 0 vp vp tgff
+X1 clk d q 0 0 vp vp dff
 C1 q 0 {cload}
 
 .option reltol=1e-4

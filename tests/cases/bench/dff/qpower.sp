@@ -1,9 +1,9 @@
-* egret plain bench, egret_sc__tgff_1: the supply energy of a CLK rise that moves Q (Q
+* egret plain bench, a D flip-flop: the supply energy of a CLK rise that moves Q (Q
 * rising, then Q falling) and of the same CLK rise with D held (Q holding, D = 0 and
 * D = 1), at each (CLK slew, load on Q) point of qpower.pts; written apart from egret/char.
 *
 * corner.inc (tests/plainseq.py) gives the models, .temp, .param vdd and the cell as
-* subckt `tgff` (ports CLK D Q VGND VNB VPB VPWR); qpower.pts gives the points (np of
+* subckt `dff` (ports CLK D Q VGND VNB VPB VPWR); qpower.pts gives the points (np of
 * them; vectors cs in s, ld in F, each with one spare entry).
 *
 * Copies m (Q moves, `load` on Q), 0 (D = 0) and 1 (D = 1), each on its own supply, one
@@ -39,12 +39,12 @@ Vc clk 0 PWL(0 0 {t0} 0 {t0+fr} {vdd} {t0+0.5n} {vdd} {t0+0.5n+fr} 0
 Vd d 0 PWL(0 0 {td1} 0 {td1+fr} {vdd} {td2} {vdd} {td2+fr} 0)
 Vh h 0 {vdd}
 Vpm pm 0 {vdd}
-Xm clk d qm 0 0 pm pm tgff
+Xm clk d qm 0 0 pm pm dff
 Cm qm 0 {load}
 Vp0 p0 0 {vdd}
-X0 clk 0 q0 0 0 p0 p0 tgff
+X0 clk 0 q0 0 0 p0 p0 dff
 Vp1 p1 0 {vdd}
-X1 clk h q1 0 0 p1 p1 tgff
+X1 clk h q1 0 0 p1 p1 dff
 
 .option reltol=1e-4 klu
 .control

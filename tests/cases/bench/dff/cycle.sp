@@ -1,10 +1,10 @@
-* egret plain bench, egret_sc__tgff_1: supply energy per clock cycle, the cell clocked at
+* egret plain bench, a D flip-flop: supply energy per clock cycle, the cell clocked at
 * a period with D held (0 and 1) and with D toggling every cycle (D moving in the middle
 * of CLK's low phase, and in the middle of its high phase), at each (slew, load on Q,
 * period) point of cycle.pts; written apart from egret/char.
 *
 * corner.inc (tests/plainseq.py) gives the models, .temp, .param vdd and the cell as
-* subckt `tgff` (ports CLK D Q VGND VNB VPB VPWR); cycle.pts gives the points (np of them;
+* subckt `dff` (ports CLK D Q VGND VNB VPB VPWR); cycle.pts gives the points (np of them;
 * vectors cs (CLK's and D's slew), ld (F) and pd (the period), s, each with one spare
 * entry).
 *
@@ -43,16 +43,16 @@ Vdl dl 0 PULSE(0 {vdd} {tb+0.75*tp} {rc} {rc} {tp-rc} {2*tp})
 Vdh dh 0 PULSE(0 {vdd} {tb+0.25*tp} {rc} {rc} {tp-rc} {2*tp})
 Vh h 0 {vdd}
 Vp0 p0 0 {vdd}
-X0 clk 0 q0 0 0 p0 p0 tgff
+X0 clk 0 q0 0 0 p0 p0 dff
 C0 q0 0 {load}
 Vp1 p1 0 {vdd}
-X1 clk h q1 0 0 p1 p1 tgff
+X1 clk h q1 0 0 p1 p1 dff
 C1 q1 0 {load}
 Vpl pl 0 {vdd}
-Xl clk dl ql 0 0 pl pl tgff
+Xl clk dl ql 0 0 pl pl dff
 Cl ql 0 {load}
 Vph ph 0 {vdd}
-Xh clk dh qh 0 0 ph ph tgff
+Xh clk dh qh 0 0 ph ph dff
 Ch qh 0 {load}
 
 .option reltol=1e-4 klu

@@ -1,9 +1,9 @@
-* egret plain bench, egret_sc__tgff_1: the clock's energy per cycle with D held, and the
+* egret plain bench, a D flip-flop: the clock's energy per cycle with D held, and the
 * CLK and D pin capacitances, at each CLK slew of energy.pts (D's edges take the same
 * slew); written apart from egret/char.
 *
 * corner.inc (tests/plainseq.py) gives the models, .temp, .param vdd and the cell as
-* subckt `tgff` (ports CLK D Q VGND VNB VPB VPWR); energy.pts gives the slews (np
+* subckt `dff` (ports CLK D Q VGND VNB VPB VPWR); energy.pts gives the slews (np
 * points; vector cs, s, with one spare entry).
 *
 * Clock energy (J): copies e0 (D = 0) and e1 (D = 1); a fast CLK pulse at t0 (10 ps slew)
@@ -37,17 +37,17 @@
 Vc clk 0 PWL(0 0 {t0} 0 {t0+fr} {vdd} {t0+0.5n} {vdd} {t0+0.5n+fr} 0
 + {tc2-rc/2} 0 {tc2+rc/2} {vdd} {tc2+ph-rc/2} {vdd} {tc2+ph+rc/2} 0 {tc3-rc/2} 0 {tc3+rc/2} {vdd})
 Vp0 p0 0 {vdd}
-Xe0 clk 0 q0 0 0 p0 p0 tgff
+Xe0 clk 0 q0 0 0 p0 p0 dff
 * e1's own clock source (the same wave), so that Vc's charge is e0's alone
 Vc1 clk1 0 PWL(0 0 {t0} 0 {t0+fr} {vdd} {t0+0.5n} {vdd} {t0+0.5n+fr} 0
 + {tc2-rc/2} 0 {tc2+rc/2} {vdd} {tc2+ph-rc/2} {vdd} {tc2+ph+rc/2} 0 {tc3-rc/2} 0 {tc3+rc/2} {vdd})
 Vp1 p1 0 {vdd}
 Vh h 0 {vdd}
-Xe1 clk1 h q1 0 0 p1 p1 tgff
+Xe1 clk1 h q1 0 0 p1 p1 dff
 Vd0 d0 0 PWL(0 0 {tc2-rc/2} 0 {tc2+rc/2} {vdd} {tc2+ph-rc/2} {vdd} {tc2+ph+rc/2} 0)
-Xc0 0 d0 qc0 0 0 h h tgff
+Xc0 0 d0 qc0 0 0 h h dff
 Vd1 d1 0 PWL(0 0 {tc2-rc/2} 0 {tc2+rc/2} {vdd} {tc2+ph-rc/2} {vdd} {tc2+ph+rc/2} 0)
-Xc1 h d1 qc1 0 0 h h tgff
+Xc1 h d1 qc1 0 0 h h dff
 
 .option reltol=1e-4
 .control

@@ -1,8 +1,8 @@
-* egret plain bench, egret_sc__tgff_1: CLK -> Q on CLK's rising edge, Q rising and
+* egret plain bench, a D flip-flop: CLK -> Q on CLK's rising edge, Q rising and
 * falling, at each (CLK slew, load on Q) point of clkq.pts; written apart from egret/char.
 *
 * corner.inc (tests/plainseq.py) gives the models, .temp, .param vdd and the cell as
-* subckt `tgff` (ports CLK D Q VGND VNB VPB VPWR); clkq.pts gives the points (np of them;
+* subckt `dff` (ports CLK D Q VGND VNB VPB VPWR); clkq.pts gives the points (np of them;
 * vectors cs in s, ld in F, each with one spare entry: ngspice reads a one-entry vector as
 * a scalar).
 *
@@ -21,9 +21,11 @@
 * 10 ps.
 .include corner.inc
 .param cslew=10p load=1f
+* D's edges lead CLK's by 1.5 ns: more than the ACFF's setup (0.6-0.8 ns at ss)
+.param lead=1.5n
 .param rc={cslew/0.6} fr={10p/0.6} ws={0.7n+1e5*load} t0=0.1n td1={t0+0.5n+ws}
-.param tc2={td1+fr+0.3n+rc/2} tf2={tc2+rc+ws} td2={tf2+rc/2+0.3n}
-.param tc3={td2+fr+0.3n+rc/2} tend={tc3+rc/2+ws}
+.param tc2={td1+fr+lead+rc/2} tf2={tc2+rc+ws} td2={tf2+rc/2+0.3n}
+.param tc3={td2+fr+lead+rc/2} tend={tc3+rc/2+ws}
 .csparam vdd={vdd}
 .csparam w2={tc2-rc/2}
 .csparam w3={tc3-rc/2}
@@ -34,7 +36,7 @@ Vp vp 0 {vdd}
 Vc clk 0 PWL(0 0 {t0} 0 {t0+fr} {vdd} {t0+0.5n} {vdd} {t0+0.5n+fr} 0
 + {tc2-rc/2} 0 {tc2+rc/2} {vdd} {tf2-rc/2} {vdd} {tf2+rc/2} 0 {tc3-rc/2} 0 {tc3+rc/2} {vdd})
 Vd d 0 PWL(0 0 {td1} 0 {td1+fr} {vdd} {td2} {vdd} {td2+fr} 0)
-X1 clk d q 0 0 vp vp tgff
+X1 clk d q 0 0 vp vp dff
 C1 q 0 {load}
 
 .option reltol=1e-4

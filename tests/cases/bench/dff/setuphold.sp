@@ -1,9 +1,9 @@
-* egret plain bench, egret_sc__tgff_1: setup and hold of D against CLK's rising edge, D
+* egret plain bench, a D flip-flop: setup and hold of D against CLK's rising edge, D
 * rising and falling, at each (CLK slew, D slew) point of setuphold.pts; written apart from
 * egret/char.
 *
 * corner.inc (tests/plainseq.py) gives the models, .temp, .param vdd and the cell as
-* subckt `tgff` (ports CLK D Q VGND VNB VPB VPWR), the load on Q (cload, F) and the
+* subckt `dff` (ports CLK D Q VGND VNB VPB VPWR), the load on Q (cload, F) and the
 * criterion (pushout); setuphold.pts gives the points (np of them; vectors cs and ds in
 * s, each with one spare entry: ngspice reads a one-entry vector as a scalar).
 *
@@ -13,8 +13,9 @@
 * violation.  Delays are CLK 50% -> the last crossing of Q's 50% in the expected
 * direction, so a Q that moves and comes back is late.  Setup s: D's 50% this long before
 * CLK's 50%; hold h: D's 50% this long after it (negative: before).  Each by bisection, by
-* count: the pass side is the larger offset; the bracket [-b, b], b = (rc + rd)/2 + 0.6 ns
-* (D settled 0.6 ns before CLK starts to rise, or starting 0.6 ns after it has risen), is
+* count: the pass side is the larger offset; the bracket [-b, b], b = (rc + rd)/2 + 1.5 ns
+* (D settled 1.5 ns before CLK starts to rise, or starting 1.5 ns after it has risen; the
+* ACFF's setup is 0.6-0.8 ns at ss), is
 * halved `steps` times; the figure is the closest passing offset found.  The first run
 * (offset b) gives the reference delay and must pass, the halvings must see a failure,
 * and every run must reach its end (ngspice may stop one early with 'timestep too small'
@@ -30,7 +31,7 @@
 * the run ends 0.3 ns after the latest moving edge or 1 ns after CLK's rise, the later.
 .include corner.inc
 .param cslew=10p dslew=10p v0=0 v1=0 v2=1 post=0 x=0
-.param rc={cslew/0.6} rd={dslew/0.6} fr={10p/0.6} b={(rc+rd)/2+0.6n} t0=0.1n
+.param rc={cslew/0.6} rd={dslew/0.6} fr={10p/0.6} b={(rc+rd)/2+1.5n} t0=0.1n
 .param td1={t0+0.7n} tc2={td1+fr+0.3n+b+rd/2} tm={tc2+(2*post-1)*x}
 .param tend={tc2+max(b+rd/2+0.3n, rc/2+1n)}
 .csparam vdd={vdd}
@@ -43,7 +44,7 @@ Vc clk 0 PWL(0 0 {t0} 0 {t0+fr} {vdd} {t0+0.5n} {vdd} {t0+0.5n+fr} 0
 + {tc2-rc/2} 0 {tc2+rc/2} {vdd})
 Vd d 0 PWL(0 {v0*vdd} {td1} {v0*vdd} {td1+fr} {v1*vdd} {tm-rd/2} {v1*vdd}
 + {tm+rd/2} {v2*vdd})
-X1 clk d q 0 0 vp vp tgff
+X1 clk d q 0 0 vp vp dff
 C1 q 0 {cload}
 
 .option reltol=1e-4

@@ -153,6 +153,39 @@ The band is what sets the width: 14 pads and 8 nets crossing it (CLKB, CLKD, DB,
 SB, Q), 0.34-0.54 um apart, give 24 sites against the 14-site goal (UNMET.md).  hd's 2.72 um
 row has two more tracks for li1 between the rows.
 
+### The ACFF (egret/layout/acff.py)
+
+egret_sc__acff_1 is the adaptive-coupling flip-flop as the reference papers' text describes
+it (their figures were lost; cells/acff/egret_sc__acff_1.about.md): 22 transistors, all
+0.42 um, CLK on exactly four gates (the master's p pass gates XMP1 and XMP2, the n pass gate
+XMN5 from MB to S, the slave's clocked foot XMN6), no clock buffer.  14 poly lines in 26
+sites, left to right (gate: n device, p device):
+
+- DB: XMN3 (VPWR-a1) over XMP6 (VGND-b1), and DB: XMN4 (VGND-b1) over XMP5 (VPWR-a1), one
+  pad between them.  The adaptive-coupling nodes a1 (p row at the feedback inverter) and
+  b1 (n row) each reach a device in the other row, so they swap rows between these two
+  lines and cross: a1 on met1 over the n row, b1 on met1 over the p row, each rising or
+  dropping on li1 over the other's diffusion.  The first line's two rail licons cannot
+  share an x: the n VPWR licon rises on li1 past the p VGND one.
+- MB: the master feedback XMN2/XMP4; D: the input inverter; CLK: XMP1 (p only, D to M)
+  and CLK: XMP2 (p only, DB to MB) under one pad; M: the master inverter.
+- The slave, one n strip VGND |foot| F ... : CLK: the foot XMN6 and CLK: XMN5 (MB to S)
+  under one pad, the pin; M: XMN8; MB: XMN7; S: the output inverter; Q: the keeper
+  XMN10/XMP8; M: the keeper's adaptive pair XMN11/XMP9.  XMP2 and XMN5 (the two halves of
+  one pass in the reconstruction, both on CLK) take separate lines so that no x needs a
+  fifth track.
+- Long nets take four met1 tracks 0.37 um apart, so that vias on neighbouring tracks keep
+  met1.2: y 0.495 (on n licons), 0.865 and 1.235 (from the pads), 1.605 (on p licons).
+- Each pin has a grid site a router's via reaches with met1.2 to spare from the cell's own
+  met1 (egret.signoff.access, tests/test_15b_pin_access.py): at most three tracks pass over
+  D's pad, CLK's pin sits a via's spacing right of CLK's own via, Q's on its n licon.
+
+Setup is long: the master is written through p pass gates against its (weakened) keeper,
+so D falling must come 0.5-0.6 ns before CLK at tt (0.6-0.8 ns at ss), 5-6 times the
+TGFF's, as Maruoka 2018 reports for its ACFF (Table 2).  The sequential bench leads every
+set-up edge of D by `seqwave.DLEAD` (1.5 ns) and brackets constraints 1.5 ns beyond the
+ramps (`seqwave.BRACKET`).
+
 ## Where laygo2 is not used
 
 laygo2 0.6.9 builds each cell (`Design`, `UserDefinedTemplate` nfet/pfet, placement and
@@ -199,20 +232,28 @@ stands in UNMET.md).
 
 Flip-flops (egret/char/seq*.py; one ngspice process per corner, every search inside its
 `.control` block): CLK -> Q rising_edge delay and transition, 8 x 8 over clock slew x load;
-setup_rising and hold_rising for D rising and falling, 3 x 3 over D slew x CLK slew; CLK's
-min_pulse_width high and low.  Each constraint is the closest D edge (or narrowest pulse) at
+setup_rising and hold_rising for D rising and falling, 4 x 4 over D slew x CLK slew (hd's
+0.01, 0.5, 1.5 ns and the datasheet's 0.05); CLK's min_pulse_width high and low over 18 CLK
+slews, 1.25x apart from 0.05 ns to the last (the ACFF's low pulse meets the CLK ramp only at
+1.2-1.3 ns).  Every set-up edge of D leads the next CLK edge by 1.5 ns (`seqwave.DLEAD`,
+past the ACFF's setup) and every bracket reaches 1.5 ns past the ramps.  Each constraint is the closest D edge (or narrowest pulse) at
 which CLK -> Q is at most 10% later than with the data far away (spec.yaml
 `constraint_pushout`, written as hd's `violation_delay_degrade_pct`) and Q reaches the right
 rail; a missed capture is a violation; found by exactly `bisection_steps` (12) halvings of a
 bracket that must see both outcomes.  Internal power: CLK's with D held (the clock energy),
 D's per CLK level (`when`), Q's related to CLK as the energy of a CLK rise that moves Q beyond
 CLK's own rise energy (hd's convention), each measured edge 3 ns after the last one ends
-(nodes settle through currents that decay as 1/t); leakage per CLK, D, Q state.  The plain decks in
-`tests/cases/bench/tgff_1/` search for the same figures with their own code
-(`tests/plainseq.py`); `python -m egret.clockload FILE...` counts the gates on CLK, on its
-buffered copies and the buffer's transistors from a CDL or an R+C extraction.  The extracted
-TGFF follows a random D run and holds through 1000 idle clock periods at every corner
-(spec.yaml `flop`).
+(nodes settle through currents that decay as 1/t), a D edge's window 3 ns past its ramp and
+D's edges with CLK high in a run of their own from a settled state (the ACFF's
+adaptive-coupling nodes remember an earlier D pulse for microseconds); leakage per CLK, D, Q
+state, each held 10 ms on Gear integration, Q read mid-window.  The plain decks in
+`tests/cases/bench/dff/` (any rising-edge D flip-flop with pins CLK D Q, wrapped as subckt
+`dff`; `tests/plainseq.py` picks a flop's folder by its form) search for the same figures
+with their own code; `python -m egret.clockload FILE...` counts the gates on CLK, on its
+buffered copies and the buffer's transistors from a CDL or an R+C extraction, which every
+flop's `clock_load` (egret/cells.py) must equal.  Every extracted flop (`SEQUENTIAL`)
+follows a random D run and holds through 1000 idle clock periods at every corner and at
+spec.yaml's `flop.margin` (ss, 1.44 V, -40 C: checked, not characterized).
 
 Three-state arcs (einvp_1), as `egret/char/bench.py` and the plain decks measure them:
 `three_state_enable` from TE's 50% to Z's 50%, Z having been driven to the opposite level
