@@ -456,17 +456,19 @@ def test_decks_short_of_a_deck_refused(tmp_path, monkeypatch):
 
 
 def test_points_are_where_stated(cell, pts):
-    """The corners lie on every compared table's grid, the view point inside and off it."""
+    """The corners lie on every compared table's grid; the view point inside it, off the
+    CLK -> Q grid (read by interpolation) and on the constraints' (seqplan.CSLEWS holds the
+    datasheet's slew, where a line between hd's points read the ACFF's hold 14% off)."""
     lib = lp.read(committed(cell, TT))
     c = lp.cell(lib, cell.name)
-    for g, corner_pts, view in (
-            (arc(c, Q, "rising_edge").one("cell_rise"), pts.clkq[:4], pts.clkq[4]),
+    for g, corner_pts, view, on in (
+            (arc(c, Q, "rising_edge").one("cell_rise"), pts.clkq[:4], pts.clkq[4], False),
             (arc(c, D, "setup_rising").one("rise_constraint"), pts.setuphold[:4],
-             pts.setuphold[4])):
+             pts.setuphold[4], True)):
         idx = list(index(lib, g).values())
         for p in corner_pts:
             assert all(x in xs for x, xs in zip(p, idx)), p
-        assert all(xs[0] < x < xs[-1] and x not in xs for x, xs in zip(view, idx)), view
+        assert all(xs[0] < x < xs[-1] and (x in xs) == on for x, xs in zip(view, idx)), view
 
 
 def small_or_ratio(row, fails):

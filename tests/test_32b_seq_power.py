@@ -450,7 +450,21 @@ def test_each_figure_just_past_the_limit(cell, decks, pts, work, fails):
             got = set(misses(cell, p, TT, meas, pts))
             assert (row.key in got) == fails, (row.key, si)
             assert got - {row.key} == set(base) - {row.key}, (row.key, si, got)
-    assert len(rows) >= 30 and {r.small for r in rows} == {True, False}
+    # every figure planted; the ratio kind every flop has, the floor kind where a figure is
+    # small (the TGFF's D rise with CLK high; every ACFF energy is above it):
+    # test_floor_plants holds the floor's gate itself
+    assert len(rows) >= 30 and False in {r.small for r in rows}
+
+
+@pytest.mark.parametrize("fails", [True, False], ids=["past", "inside"])
+def test_floor_plants(fails):
+    """A figure held to its floor (its deck 0.5 fJ: LIMIT of it under FLOOR_E) planted at
+    the deck +-1.1 floor fails, +-0.9 floor passes; and one just above the floor's reach is
+    held to LIMIT."""
+    row = t32.Row("D rise_power", (0.01,), 0.5e-15, 0.5e-15, "energy", FLOOR_E)
+    assert row.small and not t32.Row("x", (), 1, FLOOR_E / LIMIT * 1.01, "energy", FLOOR_E).small
+    for si in t32.small_or_ratio(row, fails):
+        assert t32.Row(row.name, row.where, si, row.deck, row.unit, row.floor).bad() == fails
 
 
 @pytest.mark.parametrize("fails", [True, False], ids=["past", "inside"])
