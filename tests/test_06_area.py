@@ -1,5 +1,5 @@
-"""Area goals: mux2_1 and einvp_1 at most 7/8 of their hd peer's area (issue 6), tgff_1 at
-most 0.8 of hd dfxtp_1's (issue 7).  A cell that misses its goal is a row of UNMET.md, and
+"""Area goals of the logic cells: mux2_1 and einvp_1 at most 7/8 of their hd peer's area
+(issue 6); the flip-flops' goals are spec.yaml's (tests/test_37_seq_goals.py).  A cell that misses its goal is a row of UNMET.md, and
 one that meets it is not: a test fails when the list and the measurement disagree.
 Planted, per cell: a copy at the widest width that meets the goal and one a site wider (just
 inside, just past) get opposite verdicts, and exactly one of them disagrees with the list."""
@@ -12,7 +12,7 @@ from egret import kit
 from egret.cells import BY_NAME, ROOT
 from egret.tech import row
 
-GOALS = {"mux2_1": 7 / 8, "einvp_1": 7 / 8, "tgff_1": 0.8}
+GOALS = {"mux2_1": 7 / 8, "einvp_1": 7 / 8}
 CELLS = [BY_NAME[f"egret_sc__{n}"] for n in GOALS]
 
 
@@ -68,5 +68,5 @@ def test_goal_edge_flips_the_verdict(cell):
 
 
 def test_known_widths():
-    """The goals in sites, as the issues state them: 9, 5 and 14."""
-    assert [widest_met(c) for c in CELLS] == [9, 5, 14]
+    """The goals in sites, as the issues state them: 9 and 5."""
+    assert [widest_met(c) for c in CELLS] == [9, 5]

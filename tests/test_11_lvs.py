@@ -183,7 +183,7 @@ def test_fault_contact(cell, alone, gds_dir, work):
     found = licons(gds, cell.name)
     picked = [at for at, n in found if (n == 1) == alone]
     if not alone and not picked:
-        # a cell of narrow devices (egret_sc__acff_1: all 0.42 um) has no strap of two
+        # a cell of narrow devices only (the ACFF: all 0.42 um) has no strap of two
         # licons: nothing to remove harmlessly; its intact layout's match is test_lvs
         print(f"{cell.name}: all {len(found)} licons alone, none in pairs")
         assert found and all(n == 1 for _, n in found)

@@ -75,13 +75,12 @@ class Cut:
         return f"{self.cell.name}-no_{self.dev}"
 
 
-CUTS = [Cut(TGFF, KEEPER, (SS,), False, long=True)]
-if ACFF in SEQUENTIAL:
-    # The slave foot XMN6 only speeds the write (S and Q are written through XMN5 and the
-    # inverter too): its absence passes the random run at tt, ss and ff and misses it at
-    # the margin point, where every flop must follow (test_follows_and_holds).
-    CUTS += [Cut(ACFF, "XMN6", tuple(POINTS), True),                  # slave foot, CLK
-             Cut(ACFF, "XMN4", (SS,), None)]                   # an adaptive-coupling nfet
+# The ACFF's slave foot XMN6 only speeds the write (S and Q are written through XMN5 and
+# the inverter too): its absence passes the random run at tt, ss and ff and misses it at the
+# margin point, where every flop must follow (test_follows_and_holds).
+CUTS = [Cut(TGFF, KEEPER, (SS,), False, long=True),
+        Cut(ACFF, "XMN6", tuple(POINTS), True),                       # slave foot, CLK
+        Cut(ACFF, "XMN4", (SS,), None)]                        # an adaptive-coupling nfet
 
 
 def same(desc_net, cdl_net, named):

@@ -11,7 +11,7 @@ import math
 import gdstk
 
 from egret.tech import row, rules as r
-from egret.views.lef import lef_pins, nm
+from egret.views.lef import lef_obs, lef_pins, nm
 
 H = nm(r.MCON / 2)
 PADS = {"x": (H + nm(r.MET1_MCON_ENC_DIR), H + nm(r.MET1_MCON_ENC)),
@@ -21,17 +21,7 @@ SPACE = nm(r.MET1_SPACE)
 
 def obstacles(text, pin):
     """met1 rectangles (nm) that are not `pin`'s: OBS and every other pin's."""
-    out, inside = [], False
-    for line in text.splitlines():
-        w = line.split()
-        if w[:1] == ["OBS"]:
-            inside = True
-        elif inside and w[:1] == ["END"]:
-            inside = False
-        elif inside and w[:1] == ["LAYER"]:
-            layer = w[1]
-        elif inside and w[:1] == ["RECT"] and layer == "met1":
-            out.append(tuple(nm(float(v)) for v in w[1:5]))
+    out = [rc for layer, rc in lef_obs(text) if layer == "met1"]
     for p, rects in lef_pins(text).items():
         out += [rc for layer, rc in rects if layer == "met1" and p != pin]
     return out

@@ -228,6 +228,22 @@ def lef_pins(text):
     return out
 
 
+def lef_obs(text):
+    """[(layer, rect nm)] of the OBS of the first MACRO in a LEF text."""
+    out, inside, layer = [], False, None
+    for line in text.splitlines():
+        w = line.split()
+        if w[:1] == ["OBS"]:
+            inside = True
+        elif inside and w[:1] == ["END"]:
+            break
+        elif inside and w[:1] == ["LAYER"]:
+            layer = w[1]
+        elif inside and w[:1] == ["RECT"]:
+            out.append((layer, tuple(nm(float(v)) for v in w[1:5])))
+    return out
+
+
 def off_shape(text, gds):
     """LEF signal and rail pin rectangles not covered by a same-named pin shape of the GDS."""
     cell = load(gds)
